@@ -1,0 +1,69 @@
+master loop gain in phase A and phase B
+
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+vcol vcol_src 0 0.95
+rcol vcol_src vcol 100
+
+* bias unit
+ibias vdd nb 100n
+rbias vdd nb 100meg
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch levels
+von on_src 0 {vdd}
+ron on_src on 1k
+voff off_src 0 0
+roff off_src off 1k
+
+* phase A: reset closed, pixel and hold apart
+xa vdd 0 cola vcol mouta on off on off nb master
+ccola cola 0 60f
+xtxa_n cola off inta 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtxa_p cola on inta vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcinta inta 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+xtra_n mouta off topa 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtra_p mouta on topa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholda bota topa sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
+xtrba_n bota off vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrba_p bota on vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ia 0 xa.out dc 0 ac 0
+
+* phase B: pixel on COL, hold on MOUT
+xb vdd 0 colb vcol moutb off on on off nb master
+ccolb colb 0 60f
+* sets the DC level of the floating feedback in phase B, far below the loop's frequencies
+rdcb colb moutb 10g
+xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtxb_p colb off intb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcintb intb 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+xtrb_n moutb on topb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrb_p moutb off topb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdb botb topb sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
+xtrbb_n botb on vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrbb_p botb off vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ib 0 xb.out dc 0 ac 0
+
+.control
+set num_threads=1
+save mouta moutb cola colb xa.out xb.out v.xa.vprobe#branch v.xb.vprobe#branch
+op
+print v(mouta) v(moutb) v(cola) v(colb)
+
+alter @v.xa.vprobe[acmag] = 1
+alter @v.xb.vprobe[acmag] = 1
+ac dec 20 100 10g
+
+alter @v.xa.vprobe[acmag] = 0
+alter @v.xb.vprobe[acmag] = 0
+alter @ia[acmag] = 1
+alter @ib[acmag] = 1
+ac dec 20 100 10g
+
+set wr_singlescale
+set wr_vecnames
+wrdata tian_a.dat ac1.v(xa.out) ac2.i(v.xa.vprobe)
+wrdata tian_b.dat ac1.v(xb.out) ac2.i(v.xb.vprobe)
+.endc
+.end

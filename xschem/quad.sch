@@ -1,0 +1,97 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {pixel.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 0 -160 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 0 160 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 160 -40 0 0 {name=l3 lab=DET1}
+C {lab_pin.sym} 160 40 0 0 {name=l4 lab=COL}
+C {lab_pin.sym} -160 -100 0 0 {name=l5 lab=VRST}
+C {lab_pin.sym} -160 -60 0 0 {name=l6 lab=TGATE}
+C {lab_pin.sym} -160 -20 0 0 {name=l7 lab=RST_B1}
+C {lab_pin.sym} -160 20 0 0 {name=l8 lab=TX1}
+C {lab_pin.sym} -160 60 0 0 {name=l9 lab=TX_B1}
+C {lab_pin.sym} -160 100 0 0 {name=l10 lab=TAIL}
+C {lab_pin.sym} -160 140 0 0 {name=l11 lab=NREF}
+C {pixel.sym} 600 0 0 0 {name=x2}
+C {lab_pin.sym} 600 -160 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 600 160 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 760 -40 0 0 {name=l14 lab=DET2}
+C {lab_pin.sym} 760 40 0 0 {name=l15 lab=COL}
+C {lab_pin.sym} 440 -100 0 0 {name=l16 lab=VRST}
+C {lab_pin.sym} 440 -60 0 0 {name=l17 lab=TGATE}
+C {lab_pin.sym} 440 -20 0 0 {name=l18 lab=RST_B2}
+C {lab_pin.sym} 440 20 0 0 {name=l19 lab=TX2}
+C {lab_pin.sym} 440 60 0 0 {name=l20 lab=TX_B2}
+C {lab_pin.sym} 440 100 0 0 {name=l21 lab=TAIL}
+C {lab_pin.sym} 440 140 0 0 {name=l22 lab=NREF}
+C {pixel.sym} 1200 0 0 0 {name=x3}
+C {lab_pin.sym} 1200 -160 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1200 160 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 1360 -40 0 0 {name=l25 lab=DET3}
+C {lab_pin.sym} 1360 40 0 0 {name=l26 lab=COL}
+C {lab_pin.sym} 1040 -100 0 0 {name=l27 lab=VRST}
+C {lab_pin.sym} 1040 -60 0 0 {name=l28 lab=TGATE}
+C {lab_pin.sym} 1040 -20 0 0 {name=l29 lab=RST_B3}
+C {lab_pin.sym} 1040 20 0 0 {name=l30 lab=TX3}
+C {lab_pin.sym} 1040 60 0 0 {name=l31 lab=TX_B3}
+C {lab_pin.sym} 1040 100 0 0 {name=l32 lab=TAIL}
+C {lab_pin.sym} 1040 140 0 0 {name=l33 lab=NREF}
+C {pixel.sym} 1800 0 0 0 {name=x4}
+C {lab_pin.sym} 1800 -160 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 1800 160 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 1960 -40 0 0 {name=l36 lab=DET4}
+C {lab_pin.sym} 1960 40 0 0 {name=l37 lab=COL}
+C {lab_pin.sym} 1640 -100 0 0 {name=l38 lab=VRST}
+C {lab_pin.sym} 1640 -60 0 0 {name=l39 lab=TGATE}
+C {lab_pin.sym} 1640 -20 0 0 {name=l40 lab=RST_B4}
+C {lab_pin.sym} 1640 20 0 0 {name=l41 lab=TX4}
+C {lab_pin.sym} 1640 60 0 0 {name=l42 lab=TX_B4}
+C {lab_pin.sym} 1640 100 0 0 {name=l43 lab=TAIL}
+C {lab_pin.sym} 1640 140 0 0 {name=l44 lab=NREF}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=Mref L=2 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l45 lab=TAIL}
+C {lab_pin.sym} 20 530 0 0 {name=l46 lab=NREF}
+C {lab_pin.sym} -20 500 0 0 {name=l47 lab=VREF}
+C {lab_pin.sym} 20 500 0 0 {name=l48 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=Mdiode L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l49 lab=NREF}
+C {lab_pin.sym} 320 530 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 280 500 0 0 {name=l51 lab=NREF}
+C {lab_pin.sym} 320 500 0 0 {name=l52 lab=VSS}
+T {reference branch, matches the pixel branches} -40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mtail L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 620 530 0 0 {name=l54 lab=TAIL}
+C {lab_pin.sym} 580 500 0 0 {name=l55 lab=PBQ}
+C {lab_pin.sym} 620 500 0 0 {name=l56 lab=VDD}
+T {bias unit, 100 nA} 560 560 0 0 0.2 0.2 {}
+C {parax_cap.sym} 900 500 0 0 {name=Ccol gnd=0 value=15f m=1}
+C {lab_pin.sym} 900 490 0 0 {name=l57 lab=COL}
+T {COL wire across the quad, estimate} 860 540 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -560 0 0 {name=p3 lab=DET1}
+C {iopin.sym} -400 -540 0 0 {name=p4 lab=DET2}
+C {iopin.sym} -400 -520 0 0 {name=p5 lab=DET3}
+C {iopin.sym} -400 -500 0 0 {name=p6 lab=DET4}
+C {iopin.sym} -400 -480 0 0 {name=p7 lab=COL}
+C {ipin.sym} -400 -460 0 0 {name=p8 lab=VRST}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=VREF}
+C {ipin.sym} -400 -420 0 0 {name=p10 lab=TGATE}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=RST_B1}
+C {ipin.sym} -400 -380 0 0 {name=p12 lab=RST_B2}
+C {ipin.sym} -400 -360 0 0 {name=p13 lab=RST_B3}
+C {ipin.sym} -400 -340 0 0 {name=p14 lab=RST_B4}
+C {ipin.sym} -400 -320 0 0 {name=p15 lab=TX1}
+C {ipin.sym} -400 -300 0 0 {name=p16 lab=TX2}
+C {ipin.sym} -400 -280 0 0 {name=p17 lab=TX3}
+C {ipin.sym} -400 -260 0 0 {name=p18 lab=TX4}
+C {ipin.sym} -400 -240 0 0 {name=p19 lab=TX_B1}
+C {ipin.sym} -400 -220 0 0 {name=p20 lab=TX_B2}
+C {ipin.sym} -400 -200 0 0 {name=p21 lab=TX_B3}
+C {ipin.sym} -400 -180 0 0 {name=p22 lab=TX_B4}
+C {ipin.sym} -400 -160 0 0 {name=p23 lab=PBQ}

@@ -1,0 +1,234 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {18 x 100 nA from NB} -120 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcw_tail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SRC}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CW}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=NT}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=X}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VCOL}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SRC}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
+T {narrow, so a small Cc gives the slew rate} 480 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=D}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
+C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mout_p L=1 W=2 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=X}
+C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=OUT}
+C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
+T {6 x the load, so X sits at D} 1680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mout_a L=2 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=OUT}
+C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=NB}
+C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=NA}
+C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
+T {8 x 100 nA, class A share} 1980 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mcw_out L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l33 lab=NA}
+C {lab_pin.sym} -20 300 0 0 {name=l34 lab=CW}
+C {lab_pin.sym} 20 330 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mout_b L=0.5 W=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l37 lab=OUT}
+C {lab_pin.sym} 280 300 0 0 {name=l38 lab=G2}
+C {lab_pin.sym} 320 330 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 320 300 0 0 {name=l40 lab=VSS}
+T {quasi-floating gate, 6 x Mqbias} 180 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Cq W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l41 lab=G2}
+C {lab_pin.sym} 600 330 0 0 {name=l42 lab=X}
+T {about 0.1 pF} 480 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=Mqfeed L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 880 300 0 0 {name=l44 lab=D}
+C {lab_pin.sym} 920 330 0 0 {name=l45 lab=VQ}
+C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VDD}
+T {half a load branch} 780 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mqbias L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=VQ}
+C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=VQ}
+C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VSS}
+C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mrefresh L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=G2}
+C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=CS_B}
+C {lab_pin.sym} 1520 330 0 0 {name=l53 lab=VQ}
+C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=VSS}
+T {refreshes G2 while the bus is off} 1380 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=Mdc L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 270 0 0 {name=l55 lab=VQ}
+C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=VQ}
+C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=G2}
+C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=VQ}
+T {own well, sets the DC level of G2 by leakage only} 1680 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=Msleep_g L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 0 {name=l59 lab=G2}
+C {lab_pin.sym} 2080 300 0 0 {name=l60 lab=CW_B}
+C {lab_pin.sym} 2120 330 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 2120 300 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Msleep_x L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l64 lab=CW}
+C {lab_pin.sym} 20 630 0 0 {name=l65 lab=X}
+C {lab_pin.sym} 20 600 0 0 {name=l66 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=Cc W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l67 lab=X}
+C {lab_pin.sym} 300 630 0 0 {name=l68 lab=OUT}
+T {Miller} 180 660 0 0 0.2 0.2 {}
+C {vsource.sym} 600 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 600 570 0 0 {name=l69 lab=SOUT}
+C {lab_pin.sym} 600 630 0 0 {name=l70 lab=OUT}
+T {0 V loop probe} 480 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=Chold0 W=13 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l71 lab=B0}
+C {lab_pin.sym} 900 630 0 0 {name=l72 lab=T0}
+T {about 0.35 pF for kT/C} 780 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mtrack_top0_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l73 lab=T0}
+C {lab_pin.sym} 1180 600 0 0 {name=l74 lab=TRACK0}
+C {lab_pin.sym} 1220 630 0 0 {name=l75 lab=MOUT}
+C {lab_pin.sym} 1220 600 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=Mtrack_top0_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l77 lab=MOUT}
+C {lab_pin.sym} 1480 600 0 0 {name=l78 lab=TRACK_B0}
+C {lab_pin.sym} 1520 630 0 0 {name=l79 lab=T0}
+C {lab_pin.sym} 1520 600 0 0 {name=l80 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=Mtrack_bot0_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 0 {name=l81 lab=B0}
+C {lab_pin.sym} 1780 600 0 0 {name=l82 lab=TRACK0}
+C {lab_pin.sym} 1820 630 0 0 {name=l83 lab=VCOL}
+C {lab_pin.sym} 1820 600 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=Mtrack_bot0_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l85 lab=VCOL}
+C {lab_pin.sym} 2080 600 0 0 {name=l86 lab=TRACK_B0}
+C {lab_pin.sym} 2120 630 0 0 {name=l87 lab=B0}
+C {lab_pin.sym} 2120 600 0 0 {name=l88 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Msel_bot0_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l89 lab=B0}
+C {lab_pin.sym} -20 900 0 0 {name=l90 lab=SEL0}
+C {lab_pin.sym} 20 930 0 0 {name=l91 lab=INN}
+C {lab_pin.sym} 20 900 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=Msel_bot0_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l93 lab=INN}
+C {lab_pin.sym} 280 900 0 0 {name=l94 lab=SEL_B0}
+C {lab_pin.sym} 320 930 0 0 {name=l95 lab=B0}
+C {lab_pin.sym} 320 900 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 900 0 0 {name=Msel_top0_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l97 lab=T0}
+C {lab_pin.sym} 580 900 0 0 {name=l98 lab=SEL0}
+C {lab_pin.sym} 620 930 0 0 {name=l99 lab=SOUT}
+C {lab_pin.sym} 620 900 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=Msel_top0_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l101 lab=SOUT}
+C {lab_pin.sym} 880 900 0 0 {name=l102 lab=SEL_B0}
+C {lab_pin.sym} 920 930 0 0 {name=l103 lab=T0}
+C {lab_pin.sym} 920 900 0 0 {name=l104 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=Chold1 W=13 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l105 lab=B1}
+C {lab_pin.sym} 1200 930 0 0 {name=l106 lab=T1}
+T {about 0.35 pF for kT/C} 1080 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=Mtrack_top1_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 0 {name=l107 lab=T1}
+C {lab_pin.sym} 1480 900 0 0 {name=l108 lab=TRACK1}
+C {lab_pin.sym} 1520 930 0 0 {name=l109 lab=MOUT}
+C {lab_pin.sym} 1520 900 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 900 0 0 {name=Mtrack_top1_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=l111 lab=MOUT}
+C {lab_pin.sym} 1780 900 0 0 {name=l112 lab=TRACK_B1}
+C {lab_pin.sym} 1820 930 0 0 {name=l113 lab=T1}
+C {lab_pin.sym} 1820 900 0 0 {name=l114 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 900 0 0 {name=Mtrack_bot1_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 0 {name=l115 lab=B1}
+C {lab_pin.sym} 2080 900 0 0 {name=l116 lab=TRACK1}
+C {lab_pin.sym} 2120 930 0 0 {name=l117 lab=VCOL}
+C {lab_pin.sym} 2120 900 0 0 {name=l118 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=Mtrack_bot1_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l119 lab=VCOL}
+C {lab_pin.sym} -20 1200 0 0 {name=l120 lab=TRACK_B1}
+C {lab_pin.sym} 20 1230 0 0 {name=l121 lab=B1}
+C {lab_pin.sym} 20 1200 0 0 {name=l122 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1200 0 0 {name=Msel_bot1_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l123 lab=B1}
+C {lab_pin.sym} 280 1200 0 0 {name=l124 lab=SEL1}
+C {lab_pin.sym} 320 1230 0 0 {name=l125 lab=INN}
+C {lab_pin.sym} 320 1200 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Msel_bot1_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l127 lab=INN}
+C {lab_pin.sym} 580 1200 0 0 {name=l128 lab=SEL_B1}
+C {lab_pin.sym} 620 1230 0 0 {name=l129 lab=B1}
+C {lab_pin.sym} 620 1200 0 0 {name=l130 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1200 0 0 {name=Msel_top1_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l131 lab=T1}
+C {lab_pin.sym} 880 1200 0 0 {name=l132 lab=SEL1}
+C {lab_pin.sym} 920 1230 0 0 {name=l133 lab=SOUT}
+C {lab_pin.sym} 920 1200 0 0 {name=l134 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Msel_top1_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l135 lab=SOUT}
+C {lab_pin.sym} 1180 1200 0 0 {name=l136 lab=SEL_B1}
+C {lab_pin.sym} 1220 1230 0 0 {name=l137 lab=T1}
+C {lab_pin.sym} 1220 1200 0 0 {name=l138 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1200 0 0 {name=Mreset_n L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 0 {name=l139 lab=INN}
+C {lab_pin.sym} 1480 1200 0 0 {name=l140 lab=CS_B}
+C {lab_pin.sym} 1520 1230 0 0 {name=l141 lab=SOUT}
+C {lab_pin.sym} 1520 1200 0 0 {name=l142 lab=VSS}
+T {follower while the bus is off, never in the gap between two selects} 1380 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=Mreset_p L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l143 lab=SOUT}
+C {lab_pin.sym} 1780 1200 0 0 {name=l144 lab=CS}
+C {lab_pin.sym} 1820 1230 0 0 {name=l145 lab=INN}
+C {lab_pin.sym} 1820 1200 0 0 {name=l146 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1200 0 0 {name=Mcs_n L=0.35 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l147 lab=SOUT}
+C {lab_pin.sym} 2080 1200 0 0 {name=l148 lab=CS}
+C {lab_pin.sym} 2120 1230 0 0 {name=l149 lab=BUS}
+C {lab_pin.sym} 2120 1200 0 0 {name=l150 lab=VSS}
+T {wide, 0.6 pF bus} 1980 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=Mcs_p L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l151 lab=BUS}
+C {lab_pin.sym} -20 1500 0 0 {name=l152 lab=CS_B}
+C {lab_pin.sym} 20 1530 0 0 {name=l153 lab=SOUT}
+C {lab_pin.sym} 20 1500 0 0 {name=l154 lab=VDD}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=MOUT}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=VCOL}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=BUS}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=TRACK0}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=TRACK1}
+C {ipin.sym} -400 -260 0 0 {name=p8 lab=TRACK_B0}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=TRACK_B1}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=SEL0}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=SEL1}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=SEL_B0}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=SEL_B1}
+C {ipin.sym} -400 -140 0 0 {name=p14 lab=CS}
+C {ipin.sym} -400 -120 0 0 {name=p15 lab=CS_B}
+C {ipin.sym} -400 -100 0 0 {name=p16 lab=CW}
+C {ipin.sym} -400 -80 0 0 {name=p17 lab=CW_B}
+C {ipin.sym} -400 -60 0 0 {name=p18 lab=NB}
