@@ -22,8 +22,10 @@ roff off_src off 1k
 xdut vdd 0 mout vcol bus off off on on on off off on on off on off nb slave
 cbus bus 0 0.6p
 
-* sets the DC level of the floating feedback, far below the loop's frequencies
+* set the DC levels of the floating feedback and booster gates, far below the loop's frequencies
 rdc xdut.inn xdut.sout 10g
+rgn xdut.gn xdut.dn 10g
+rgp xdut.gp xdut.db 10g
 
 iinj 0 xdut.out dc 0 ac 0
 

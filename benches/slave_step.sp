@@ -40,7 +40,13 @@ ron on_src on 1k
 voff off_src 0 0
 roff off_src off 1k
 
-xdut vdd 0 mout vcol bus track0 track1 trackb0 trackb1 sel0 sel1 selb0 selb1 on off on off nb slave
+* bus off in the first clock, as in the frame, so the booster gates are refreshed
+vcs cs_src 0 pwl(0 0 200n 0 201n {vdd})
+vcsb csb_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+rcs cs_src cs 1k
+rcsb csb_src csb 1k
+
+xdut vdd 0 mout vcol bus track0 track1 trackb0 trackb1 sel0 sel1 selb0 selb1 cs csb on off nb slave
 cbus bus 0 0.6p
 
 .control

@@ -4,102 +4,101 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {18 x 100 nA from NB} -120 60 0 0 0.2 0.2 {}
+T {10 x 100 nA from NB} -120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcw_tail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CW}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=NT}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=DB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VCOL}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SRC}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {narrow, so a small Cc gives the slew rate} 480 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=3 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=D}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=DA}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mload_a L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=DA}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=DA}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {small, so the mirror poles stay far above unity gain} 1080 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mload_b L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=DB}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=DB}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mout_p L=1 W=2 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mfold L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=OUT}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=DA}
+C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=DN}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {6 x the load, so X sits at D} 1680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mout_a L=2 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=OUT}
-C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=NB}
-C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=NA}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mdiode_n L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=DN}
+C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=DN}
+C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {8 x 100 nA, class A share} 1980 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mcw_out L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=NA}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=CW}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mout_b L=0.5 W=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mout_p L=1 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=l34 lab=DB}
+C {lab_pin.sym} 20 330 0 0 {name=l35 lab=OUT}
+C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VDD}
+T {2 x each input branch} -120 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mout_n L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 280 300 0 0 {name=l38 lab=G2}
+C {lab_pin.sym} 280 300 0 0 {name=l38 lab=DN}
 C {lab_pin.sym} 320 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l40 lab=VSS}
-T {quasi-floating gate, 6 x Mqbias} 180 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Cq W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l41 lab=G2}
-C {lab_pin.sym} 600 330 0 0 {name=l42 lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Cboost_n W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l41 lab=GN}
+C {lab_pin.sym} 600 330 0 0 {name=l42 lab=INN}
 T {about 0.1 pF} 480 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 300 0 0 {name=Mqfeed L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 880 300 0 0 {name=l44 lab=D}
-C {lab_pin.sym} 920 330 0 0 {name=l45 lab=VQ}
-C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VDD}
-T {half a load branch} 780 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mqbias L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=VQ}
-C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=VQ}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Mboost_n L=1 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=l43 lab=OUT}
+C {lab_pin.sym} 880 300 0 0 {name=l44 lab=GN}
+C {lab_pin.sym} 920 330 0 0 {name=l45 lab=NS}
+C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VSS}
+T {sinks the bus when INN jumps up} 780 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mcw_boost_n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=NS}
+C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=CW}
 C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mrefresh L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=G2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mrefresh_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=GN}
 C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=CS_B}
-C {lab_pin.sym} 1520 330 0 0 {name=l53 lab=VQ}
+C {lab_pin.sym} 1520 330 0 0 {name=l53 lab=DN}
 C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=VSS}
-T {refreshes G2 while the bus is off} 1380 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=Mdc L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 0 {name=l55 lab=VQ}
-C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=VQ}
-C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=G2}
-C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=VQ}
-T {own well, sets the DC level of G2 by leakage only} 1680 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=Msleep_g L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l59 lab=G2}
-C {lab_pin.sym} 2080 300 0 0 {name=l60 lab=CW_B}
-C {lab_pin.sym} 2120 330 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 2120 300 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Msleep_x L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l63 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l64 lab=CW}
-C {lab_pin.sym} 20 630 0 0 {name=l65 lab=X}
-C {lab_pin.sym} 20 600 0 0 {name=l66 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=Cc W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l67 lab=X}
-C {lab_pin.sym} 300 630 0 0 {name=l68 lab=OUT}
-T {Miller} 180 660 0 0 0.2 0.2 {}
+T {sets GN to DN while the bus is off} 1380 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cboost_p W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 270 0 0 {name=l55 lab=GP}
+C {lab_pin.sym} 1800 330 0 0 {name=l56 lab=INN}
+T {about 0.1 pF} 1680 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=Mboost_p L=1 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 0 {name=l57 lab=PS}
+C {lab_pin.sym} 2080 300 0 0 {name=l58 lab=GP}
+C {lab_pin.sym} 2120 330 0 0 {name=l59 lab=OUT}
+C {lab_pin.sym} 2120 300 0 0 {name=l60 lab=VDD}
+T {drives the bus up when INN jumps down} 1980 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mcw_boost_p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=CW_B}
+C {lab_pin.sym} 20 630 0 0 {name=l63 lab=PS}
+C {lab_pin.sym} 20 600 0 0 {name=l64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=Mrefresh_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 570 0 0 {name=l65 lab=DB}
+C {lab_pin.sym} 280 600 0 0 {name=l66 lab=CS}
+C {lab_pin.sym} 320 630 0 0 {name=l67 lab=GP}
+C {lab_pin.sym} 320 600 0 0 {name=l68 lab=VDD}
+T {sets GP to DB while the bus is off} 180 660 0 0 0.2 0.2 {}
 C {vsource.sym} 600 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 600 570 0 0 {name=l69 lab=SOUT}
 C {lab_pin.sym} 600 630 0 0 {name=l70 lab=OUT}
