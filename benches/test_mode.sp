@@ -27,7 +27,7 @@ vten_n ten_n_src 0 0
 rten_n ten_n_src test_en_n 1k
 vtenb_n tenb_n_src 0 {vdd}
 rtenb_n tenb_n_src test_en_b_n 1k
-xbias_n vdd vss ibias_n itest_n test_en_n test_en_b_n pbq_n nb_n tgate_n bias
+xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n tgate_n bias
 
 * test mode: no detectors, ITEST mirrored into every pixel
 ibias_t 0 ibias_t 100n
@@ -38,7 +38,7 @@ vten_t ten_t_src 0 {vdd}
 rten_t ten_t_src test_en_t 1k
 vtenb_t tenb_t_src 0 0
 rtenb_t tenb_t_src test_en_b_t 1k
-xbias_t vdd vss ibias_t itest_t test_en_t test_en_b_t pbq_t nb_t tgate_t bias
+xbias_t vdd vss ibias_t itest_t vref test_en_t test_en_b_t pbq_t tgate_t bias
 
 * reset released at trst, transfer closed at trst + tint, both quads
 vrstb rstb_src 0 pulse(0 {vdd} {trst} 1n 1n 1 2)
@@ -66,6 +66,19 @@ xnormal vdd vss det1_n det2_n det3_n det4_n col vrst vref tgate_n rst_b1 rst_b2 
 + tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_n quad
 xtest vdd vss det1_t det2_t det3_t det4_t col vrst vref tgate_t rst_b1 rst_b2 rst_b3 rst_b4
 + tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_t quad
+
+* the other three quads of the column load TGATE, held in reset
+vhold hold_src 0 0
+rhold hold_src hold 1k
+vholdb holdb_src 0 {vdd}
+rholdb holdb_src hold_b 1k
+xload1 vdd vss l1_1 l1_2 l1_3 l1_4 col vrst vref tgate_t hold hold hold hold
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
+xload2 vdd vss l2_1 l2_2 l2_3 l2_4 col vrst vref tgate_t hold hold hold hold
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
+xload3 vdd vss l3_1 l3_2 l3_3 l3_4 col vrst vref tgate_t hold hold hold hold
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
+ctgatewire tgate_t 0 50f
 
 * INT swing over the window
 .meas tran normal_start_1 find v(xnormal.x1.int) at={trst}

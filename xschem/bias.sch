@@ -7,63 +7,87 @@ E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=NB}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mtie L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l5 lab=IBIAS}
-C {lab_pin.sym} 920 30 0 0 {name=l6 lab=NB}
-C {lab_pin.sym} 880 0 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 920 0 0 0 {name=l8 lab=VSS}
-T {closes the NB diode, an RC with the decoupling} 860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mnq L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=PBQ}
-C {lab_pin.sym} 320 30 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 280 0 0 0 {name=l11 lab=NB}
-C {lab_pin.sym} 320 0 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PBQ}
+C {lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBIAS}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mpq L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l14 lab=PBQ}
-C {lab_pin.sym} 580 0 0 0 {name=l15 lab=PBQ}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PBQ}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PBQ}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {bias units} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtd L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l17 lab=ITEST}
-C {lab_pin.sym} 20 430 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} -20 400 0 0 {name=l19 lab=ITEST}
-C {lab_pin.sym} 20 400 0 0 {name=l20 lab=VSS}
-T {same as the pixel test NMOS} -40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtgn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l21 lab=TGATE}
-C {lab_pin.sym} 320 430 0 0 {name=l22 lab=ITEST}
-C {lab_pin.sym} 280 400 0 0 {name=l23 lab=TEST_EN}
-C {lab_pin.sym} 320 400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mtgp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 0 {name=l25 lab=ITEST}
-C {lab_pin.sym} 620 430 0 0 {name=l26 lab=TGATE}
-C {lab_pin.sym} 580 400 0 0 {name=l27 lab=TEST_EN_B}
-C {lab_pin.sym} 620 400 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Mpd L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l29 lab=TGATE}
-C {lab_pin.sym} 920 430 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 880 400 0 0 {name=l31 lab=TEST_EN_B}
-C {lab_pin.sym} 920 400 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mcnb L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 20 830 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} -20 800 0 0 {name=l35 lab=NB}
-C {lab_pin.sym} 20 800 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 20 770 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 20 830 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -20 800 0 0 {name=l15 lab=IBIAS}
+C {lab_pin.sym} 20 800 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mcpbq L=6 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 320 830 0 0 {name=l38 lab=VDD}
-C {lab_pin.sym} 280 800 0 0 {name=l39 lab=PBQ}
-C {lab_pin.sym} 320 800 0 0 {name=l40 lab=VDD}
+C {lab_pin.sym} 320 770 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 320 830 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 280 800 0 0 {name=l19 lab=PBQ}
+C {lab_pin.sym} 320 800 0 0 {name=l20 lab=VDD}
 T {decoupling against kicks from the master and slave} -40 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 1230 0 0 {name=l22 lab=TTAIL}
+C {lab_pin.sym} -20 1200 0 0 {name=l23 lab=PBQ}
+C {lab_pin.sym} 20 1200 0 0 {name=l24 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=Mtp1 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l25 lab=TTAIL}
+C {lab_pin.sym} 320 1230 0 0 {name=l26 lab=TD1}
+C {lab_pin.sym} 280 1200 0 0 {name=l27 lab=ITEST}
+C {lab_pin.sym} 320 1200 0 0 {name=l28 lab=TTAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mtp2 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l29 lab=TTAIL}
+C {lab_pin.sym} 620 1230 0 0 {name=l30 lab=TOUT}
+C {lab_pin.sym} 580 1200 0 0 {name=l31 lab=VREF}
+C {lab_pin.sym} 620 1200 0 0 {name=l32 lab=TTAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mtn1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1570 0 0 {name=l33 lab=TD1}
+C {lab_pin.sym} 320 1630 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 280 1600 0 0 {name=l35 lab=TD1}
+C {lab_pin.sym} 320 1600 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=Mtn2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l37 lab=TOUT}
+C {lab_pin.sym} 620 1630 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 580 1600 0 0 {name=l39 lab=TD1}
+C {lab_pin.sym} 620 1600 0 0 {name=l40 lab=VSS}
+T {holds ITEST at VREF. Long narrow input for low gm, which sets the phase margin} -40 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtd L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l41 lab=ITEST}
+C {lab_pin.sym} 20 430 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} -20 400 0 0 {name=l43 lab=TOUT}
+C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VSS}
+T {same as the pixel test NMOS, drain held at VREF like DET} -40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 0 {name=l45 lab=TOUT}
+C {lab_pin.sym} 900 1230 0 0 {name=l46 lab=ITEST}
+T {Miller capacitor across Mtd, so the TGATE line is not the dominant pole} 860 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtgn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l47 lab=TGATE}
+C {lab_pin.sym} 320 430 0 0 {name=l48 lab=TOUT}
+C {lab_pin.sym} 280 400 0 0 {name=l49 lab=TEST_EN}
+C {lab_pin.sym} 320 400 0 0 {name=l50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mtgp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l51 lab=TOUT}
+C {lab_pin.sym} 620 430 0 0 {name=l52 lab=TGATE}
+C {lab_pin.sym} 580 400 0 0 {name=l53 lab=TEST_EN_B}
+C {lab_pin.sym} 620 400 0 0 {name=l54 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Mpd L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l55 lab=TGATE}
+C {lab_pin.sym} 920 430 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 880 400 0 0 {name=l57 lab=TEST_EN_B}
+C {lab_pin.sym} 920 400 0 0 {name=l58 lab=VSS}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=IBIAS}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=ITEST}
-C {ipin.sym} -400 -520 0 0 {name=p5 lab=TEST_EN}
-C {ipin.sym} -400 -500 0 0 {name=p6 lab=TEST_EN_B}
-C {opin.sym} -400 -480 0 0 {name=p7 lab=PBQ}
-C {opin.sym} -400 -460 0 0 {name=p8 lab=NB}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=VREF}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=TEST_EN}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=TEST_EN_B}
+C {opin.sym} -400 -460 0 0 {name=p8 lab=PBQ}
 C {opin.sym} -400 -440 0 0 {name=p9 lab=TGATE}

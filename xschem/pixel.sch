@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mint L=4 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mint L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=INT}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=DET}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {long and narrow against DIBL and overlap, so DET holds while INT falls} -160 60 0 0 0.2 0.2 {}
+T {standard Vt for low drain sensitivity, so DET holds while INT falls} -160 60 0 0 0.2 0.2 {}
 C {vsource.sym} -300 0 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} -300 -30 0 0 {name=l5 lab=GATE}
 C {lab_pin.sym} -300 30 0 0 {name=l6 lab=AMP}
@@ -40,26 +40,32 @@ C {lab_pin.sym} 20 370 0 0 {name=l21 lab=DET}
 C {lab_pin.sym} 20 430 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l23 lab=TGATE}
 C {lab_pin.sym} 20 400 0 0 {name=l24 lab=VSS}
-T {same as the ITEST diode, long L for 0.25 V of drain} -160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 400 0 0 {name=Min L=2 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {same as the ITEST reference device} -160 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 400 0 0 {name=Min L=4 W=4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 320 430 0 0 {name=l26 lab=AMP}
 C {lab_pin.sym} 280 400 0 0 {name=l27 lab=DET}
 C {lab_pin.sym} 320 400 0 0 {name=l28 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=Mcas L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l29 lab=AMP}
+C {lab_pin.sym} 620 830 0 0 {name=l30 lab=LOAD}
+C {lab_pin.sym} 580 800 0 0 {name=l31 lab=NREF}
+C {lab_pin.sym} 620 800 0 0 {name=l32 lab=VSS}
+T {cascode, holds the load drain at the reference diode's, so AMP's level adds no offset} 560 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Mload L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 0 {name=l29 lab=AMP}
-C {lab_pin.sym} 620 430 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 580 400 0 0 {name=l31 lab=NREF}
-C {lab_pin.sym} 620 400 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 620 370 0 0 {name=l33 lab=LOAD}
+C {lab_pin.sym} 620 430 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 580 400 0 0 {name=l35 lab=NREF}
+C {lab_pin.sym} 620 400 0 0 {name=l36 lab=VSS}
 T {16 um2 each for matching} 260 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=Mcomp L=6.5 W=6.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 370 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 920 430 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 880 400 0 0 {name=l35 lab=AMP}
-C {lab_pin.sym} 920 400 0 0 {name=l36 lab=VSS}
-T {about 0.3 pF, dominant pole on AMP. Low Vt keeps it in inversion at ss and 0.6 V} 860 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 370 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 920 430 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 880 400 0 0 {name=l39 lab=AMP}
+C {lab_pin.sym} 920 400 0 0 {name=l40 lab=VSS}
+T {about 0.3 pF, dominant pole on AMP. Low Vt keeps it in inversion at ss} 860 460 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1200 400 0 0 {name=Cdet gnd=0 value=40f m=1}
-C {lab_pin.sym} 1200 390 0 0 {name=l37 lab=DET}
+C {lab_pin.sym} 1200 390 0 0 {name=l41 lab=DET}
 T {detector contact, wire estimate} 1160 440 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}

@@ -52,25 +52,31 @@ C {lab_pin.sym} 1640 20 0 0 {name=l41 lab=TX4}
 C {lab_pin.sym} 1640 60 0 0 {name=l42 lab=TX_B4}
 C {lab_pin.sym} 1640 100 0 0 {name=l43 lab=TAIL}
 C {lab_pin.sym} 1640 140 0 0 {name=l44 lab=NREF}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=Mref L=2 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=Mref L=4 W=4 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l45 lab=TAIL}
 C {lab_pin.sym} 20 530 0 0 {name=l46 lab=NREF}
 C {lab_pin.sym} -20 500 0 0 {name=l47 lab=VREF}
 C {lab_pin.sym} 20 500 0 0 {name=l48 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mcasref L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l49 lab=NREF}
+C {lab_pin.sym} 320 930 0 0 {name=l50 lab=LREF}
+C {lab_pin.sym} 280 900 0 0 {name=l51 lab=NREF}
+C {lab_pin.sym} 320 900 0 0 {name=l52 lab=VSS}
+T {low Vt and wide, so Mdiode keeps 0.1 V or more of drain} 260 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=Mdiode L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=l49 lab=NREF}
-C {lab_pin.sym} 320 530 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 280 500 0 0 {name=l51 lab=NREF}
-C {lab_pin.sym} 320 500 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 320 470 0 0 {name=l53 lab=LREF}
+C {lab_pin.sym} 320 530 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 280 500 0 0 {name=l55 lab=NREF}
+C {lab_pin.sym} 320 500 0 0 {name=l56 lab=VSS}
 T {reference branch, matches the pixel branches} -40 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mtail L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 620 530 0 0 {name=l54 lab=TAIL}
-C {lab_pin.sym} 580 500 0 0 {name=l55 lab=PBQ}
-C {lab_pin.sym} 620 500 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 620 470 0 0 {name=l57 lab=VDD}
+C {lab_pin.sym} 620 530 0 0 {name=l58 lab=TAIL}
+C {lab_pin.sym} 580 500 0 0 {name=l59 lab=PBQ}
+C {lab_pin.sym} 620 500 0 0 {name=l60 lab=VDD}
 T {bias unit, 100 nA} 560 560 0 0 0.2 0.2 {}
 C {parax_cap.sym} 900 500 0 0 {name=Ccol gnd=0 value=15f m=1}
-C {lab_pin.sym} 900 490 0 0 {name=l57 lab=COL}
+C {lab_pin.sym} 900 490 0 0 {name=l61 lab=COL}
 T {COL wire across the quad, estimate} 860 540 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
