@@ -62,7 +62,7 @@ C {lab_pin.sym} 600 270 0 0 {name=l41 lab=GN}
 C {lab_pin.sym} 600 330 0 0 {name=l42 lab=INN}
 T {about 0.1 pF} 480 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Mboost_n L=1 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l43 lab=OUT}
+C {lab_pin.sym} 920 270 0 0 {name=l43 lab=KN}
 C {lab_pin.sym} 880 300 0 0 {name=l44 lab=GN}
 C {lab_pin.sym} 920 330 0 0 {name=l45 lab=NS}
 C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VSS}
@@ -85,7 +85,7 @@ T {about 0.1 pF} 1680 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=Mboost_p L=1 W=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l57 lab=PS}
 C {lab_pin.sym} 2080 300 0 0 {name=l58 lab=GP}
-C {lab_pin.sym} 2120 330 0 0 {name=l59 lab=OUT}
+C {lab_pin.sym} 2120 330 0 0 {name=l59 lab=KP}
 C {lab_pin.sym} 2120 300 0 0 {name=l60 lab=VDD}
 T {drives the bus up when INN jumps down} 1980 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mcw_boost_p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -213,6 +213,18 @@ C {lab_pin.sym} 20 1470 0 0 {name=l151 lab=BUS}
 C {lab_pin.sym} -20 1500 0 0 {name=l152 lab=CS_B}
 C {lab_pin.sym} 20 1530 0 0 {name=l153 lab=SOUT}
 C {lab_pin.sym} 20 1500 0 0 {name=l154 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=Mcas_n L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 0 {name=l155 lab=OUT}
+C {lab_pin.sym} 280 1500 0 0 {name=l156 lab=VCOL}
+C {lab_pin.sym} 320 1530 0 0 {name=l157 lab=KN}
+C {lab_pin.sym} 320 1500 0 0 {name=l158 lab=VSS}
+T {cascode on VCOL, so the bus never reaches GN} 180 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=Mcas_p L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l159 lab=KP}
+C {lab_pin.sym} 580 1500 0 0 {name=l160 lab=VCOL}
+C {lab_pin.sym} 620 1530 0 0 {name=l161 lab=OUT}
+C {lab_pin.sym} 620 1500 0 0 {name=l162 lab=VDD}
+T {cascode on VCOL, so the bus never reaches GP} 480 1560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=MOUT}
