@@ -34,6 +34,10 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv benches/cosim/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
 
+build/rtl/sequencer_tb.vvp: rtl/sequencer.sv benches/sequencer_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s sequencer_tb $^
+
 column: deps netlists sequencer
 	signoff sim signoff/column.toml column --corner tt
 	PYTHONPATH=. python3 doc/plot_column.py $(RUN)/column.dat doc/column_tt.png

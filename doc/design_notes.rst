@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each entry is a failure met while designing the column, with its cause and the fix taken. Figures
+come from the schematic, simulated with ``signoff sim signoff/column.toml BENCH --corner C`` unless
+an entry says otherwise.
+
+Injection efficiency sign
+-------------------------
+
+The bench table of the column plan defines efficiency as 1 minus the charge into the detector's
+10 Mohm and 1 pF over the detector's charge, while the locked limits define it as the charge into
+the pixel over the detector's charge. The pixel supplies the detector current plus whatever flows
+from DET into the shunt resistor and capacitor, so the two differ in sign. With the plan's sign a
+DET that sags during the window read as an efficiency above 1 (1.0105 where a 0 V source in series
+with Mint counted 0.989). quad_efficiency follows the locked definition:
+1 + (charge from DET into the shunt R and C) / (iph x 2 us). The figure of 0.75 in review finding
+R1 reads 1.25 with this sign; the finding itself stands.
+
+Quad efficiency margin
+----------------------
+
+The first quad read efficiency 0.9916 at 100 nA at tt and exactly 0.9900 at ff_hot and 300 nA.
+DET sagged by 2 to 4 mV while INT fell, through Mint's drain sensitivity and its gate-drain
+coupling from INT into AMP, and the 1 pF detector capacitance turned each millivolt into 0.5% of the
+charge at 100 nA. Longer injection devices did not help. The fix was a cascode under each pixel's
+branch load (nfet_01v8_lvt W=2 L=0.5, with a matching one over the reference diode) and a
+regular-Vt Mint (W=1 L=4). Efficiency rose to 0.9927 at the worst point (ff_hot, 300 nA), where INT
+ends near 0.37 V and Mint keeps only about 0.12 V of drain.
+
+Compensation capacitor at ss_cold
+---------------------------------
+
+A PMOS capacitor to VDD on AMP dropped out of inversion at ss_cold and the injection loop's margin
+fell to 43.7 degrees. An nfet_01v8_lvt capacitor to VSS (W = L = 6.5, about 0.26 pF) keeps its
+value across the corners.
+
+Test-mode accuracy
+------------------
+
+With ITEST running into a plain diode, test mode read 4.2% low at tt. About 2.8% was lost in the
+tester's 100 Mohm source resistance, because the diode held the pin at 0.56 V, and about 2.2% was
+mirror error between the diode's drain at 0.56 V and each test NMOS's drain at DET = 0.25 V. The
+bias block now holds the ITEST pin at VREF with a PMOS-input stage that drives the gate of a copy of
+the test NMOS, so the reference sees the pixel's own drain voltage. A 2.3 pF MIM across that device
+compensates the loop into the TGATE line. Test mode now reads within 0.9% at every corner.
+
+Test-mode entry is slow
+-----------------------
+
+An unbonded pixel carries no current before test mode, so its AMP sits low, and when TGATE rises
+the test NMOS pulls DET and AMP falls to about 0.2 V. AMP climbs back at 60 to 75 mV/us (20 nA into
+about 0.35 pF), and TGATE itself takes about 7 us at ss_hot to charge the sixteen gates. A scratch
+run with TEST_EN rising 10 us before the window still read 1.5% off at tt and 6.6 to 35% at the other
+corners. The test_mode bench measures the settled state with TEST_EN held. This is open: the first
+test frame after entry is wrong, and either the sequencer must register TEST_EN earlier or the
+first test frame must be discarded.
+
+Slave input reset in the select gap
+-----------------------------------
+
+The first slave reset its inverting input to its output while both SEL lines were low. That
+reset also closed for about 1 ns in every break-before-make gap between SEL0 and SEL1 and left 30 to
+40 mV of the previous read in the next one. The reset and the bias refresh now follow CS_B, so they
+act only while the bus is released (clocks 19 to 2).
+
+Slave current, slewing and wake
+-------------------------------
+
+The first slave, a two-stage Miller amplifier with a quasi-floating-gate class-AB output, drew
+8.1 uA against a share of 5.5 uA, settled in 190 ns at tt only because the hold flip kicks the
+inverting input by the whole step and the first stage slews, took 858 ns to wake because its
+floating output gate sat at VSS in sleep, and kept 16 to 21 mV of the previous read at ss. It was
+replaced by a one-stage current-mirror amplifier whose load is the bus, with an NMOS and a PMOS
+booster driven from the inverting input through 0.1 pF each, their gates reset while the bus is
+off. It draws 3.5 uA, settles in 108 to 118 ns and wakes in 62 to 132 ns.
+
+Slave read memory
+-----------------
+
+The one-stage slave then kept 2.2 to 2.4 mV of the previous read at every corner. The boosters'
+gate-drain capacitance coupled the bus back into the inverting input outside the hold capacitor
+(halving the boosters halved the error). A cascode with its gate on VCOL between each booster and
+the output keeps the bus off the booster gates, and memory_mv fell to 0.14 to 0.53 mV.
+
+Probe placement in the master
+-----------------------------
+
+With the Miller capacitor on the MOUT side of the loop probe, the broken loop had an unstable
+open-loop pole and Tian's method printed a margin of 390 degrees. The capacitor sits on the
+amplifier side of the probe, so the whole feedback and load are on the loop side.

@@ -1,0 +1,131 @@
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        test_req,
+    output logic [15:0] rst,
+    output logic [15:0] tx,
+    output logic        mrst,
+    output logic [1:0]  track,
+    output logic [1:0]  sel,
+    output logic        cs,
+    output logic        cw,
+    output logic        test_en
+);
+
+    localparam int unsigned FRAME = 40;
+    localparam int unsigned START = 20;
+    localparam int unsigned TEST_CLOCK = 20;
+    localparam int unsigned WINDOW = 10;
+
+    // reset: asserted at once, released on a rising edge
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // frame counter
+    logic [5:0] count;
+    logic [5:0] count_next;
+
+    assign count_next = (count == FRAME - 1) ? '0 : count + 6'd1;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) count <= 6'(START);
+        else          count <= count_next;
+    end
+
+    // wanted levels in each phase of clock c
+    function automatic logic in_range(input logic [5:0] c, input int unsigned first, input int unsigned last);
+        return c >= first && c <= last;
+    endfunction
+
+    function automatic logic [5:0] since_release(input logic [5:0] c, input int unsigned k);
+        return 6'((c + FRAME + 8 - k) % FRAME);
+    endfunction
+
+    function automatic logic [15:0] rst_a(input logic [5:0] c);
+        for (int k = 0; k < 16; k++) begin
+            rst_a[k] = !(since_release(c, k) >= 1 && since_release(c, k) <= WINDOW);
+        end
+    endfunction
+
+    function automatic logic [15:0] rst_b(input logic [5:0] c);
+        for (int k = 0; k < 16; k++) begin
+            rst_b[k] = since_release(c, k) > WINDOW;
+        end
+    endfunction
+
+    function automatic logic [15:0] tx_b(input logic [5:0] c);
+        for (int k = 0; k < 16; k++) begin
+            tx_b[k] = c == k + 2;
+        end
+    endfunction
+
+    function automatic logic [1:0] track_b(input logic [5:0] c);
+        return in_range(c, 2, 17) ? (c[0] ? 2'b10 : 2'b01) : 2'b00;
+    endfunction
+
+    function automatic logic [1:0] sel_whole(input logic [5:0] c);
+        return in_range(c, 3, 18) ? (c[0] ? 2'b01 : 2'b10) : 2'b00;
+    endfunction
+
+    // outputs that change on both edges are the xor of a rising-edge and a falling-edge flop
+    localparam int unsigned BOTH = 16 + 16 + 1 + 2;
+
+    logic [BOTH-1:0] want_a;
+    logic [BOTH-1:0] want_b;
+    logic [BOTH-1:0] rise_half;
+    logic [BOTH-1:0] fall_half;
+    logic [BOTH-1:0] both;
+
+    assign want_a = {rst_a(count_next), 16'b0, in_range(count_next, 2, 17), 2'b00};
+    assign want_b = {rst_b(count), tx_b(count), 1'b0, track_b(count)};
+
+    // each flop reads the other one, which is steady at its own edge
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) rise_half <= {16'hffff, {(BOTH - 16){1'b0}}};
+        else          rise_half <= want_a ^ fall_half;
+    end
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) fall_half <= '0;
+        else          fall_half <= want_b ^ rise_half;
+    end
+
+    assign both = rise_half ^ fall_half;
+    assign {rst, tx, mrst, track} = both;
+
+    // outputs that change on rising edges only
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cw  <= 1'b0;
+            cs  <= 1'b0;
+            sel <= 2'b00;
+        end else begin
+            cw  <= in_range(count_next, 1, 18);
+            cs  <= in_range(count_next, 3, 18);
+            sel <= sel_whole(count_next);
+        end
+    end
+
+    // test request, synchronised and taken once a frame
+    logic [1:0] test_sync;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            test_sync <= 2'b00;
+            test_en   <= 1'b0;
+        end else begin
+            test_sync <= {test_sync[0], test_req};
+            if (count_next == TEST_CLOCK) test_en <= test_sync[1];
+        end
+    end
+
+endmodule
