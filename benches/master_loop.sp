@@ -35,6 +35,8 @@ xb vdd 0 colb vcol moutb off on on off nb master
 ccolb colb 0 60f
 * sets the DC level of the floating feedback in phase B, far below the loop's frequencies
 rdcb colb moutb 10g
+* G2 floats in phase B, so the operating point takes its refresh level through 1 Gohm
+rqb xb.g2 xb.vq 1g
 xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxb_p colb off intb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcintb intb 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
