@@ -86,7 +86,7 @@ save v(xcol.tx8) v(xcol.tx9) v(xcol.tx10) v(xcol.tx11) v(xcol.tx12) v(xcol.tx13)
 save v(xcol.rst_b0) v(xcol.rst_b1) v(xcol.rst_b2) v(xcol.rst_b3) v(xcol.rst_b4) v(xcol.rst_b5) v(xcol.rst_b6) v(xcol.rst_b7)
 save v(xcol.rst_b8) v(xcol.rst_b9) v(xcol.rst_b10) v(xcol.rst_b11) v(xcol.rst_b12) v(xcol.rst_b13) v(xcol.rst_b14) v(xcol.rst_b15)
 save i(vvdd) i(vvref) i(vvrst) i(vvcol) i(vibias) i(vitest)
-tran 0.5n 16.2u 0 2n
+tran 0.5n 16.45u 0 10n
 let clk = v(clk)
 let bus = v(bus)
 let vcol = v(vcol)
