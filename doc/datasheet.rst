@@ -1,0 +1,214 @@
+Lobiq readout column
+====================
+
+Lobiq reads one column of sixteen infrared detector pixels on SKY130. The pixels are grouped in
+four quads. Each quad shares one five-branch differential amplifier between its four pixels (one
+reference branch on VREF and one branch per pixel), which holds every detector at VREF by driving
+the gate of the pixel's injection transistor, so the detector current is integrated on the
+pixel's 0.6 pF MIM capacitor with little loss to the detector's own shunt. At the end of its 2 us
+window each pixel's charge is moved onto the charge-sensitive master, sampled on one of two hold
+capacitors, and driven onto the 0.6 pF bus by the slave, which flips the hold capacitor into its
+own feedback. One pixel is read per clock at 5 MHz, and the master and slave sleep while no pixel
+is read.
+
+Every figure below is from the schematic netlists (no block is drawn yet), simulated with
+``signoff run signoff/column.toml`` at the corners of the locked limits file: tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with resistors and
+capacitors high at ss and low at ff. The run leaves the full table in
+build/signoff/column/spec/table.md.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - VDDD
+     - supply
+     - sequencer supply
+   * - DET0 .. DET15
+     - analog in
+     - detector contacts, indexed by read order; read k is pixel k div 4 of quad k mod 4
+   * - DCOM
+     - analog
+     - detector common, biased at VREF's voltage
+   * - BUS
+     - analog out
+     - column output, 0.6 pF bus, driven while CS is asserted
+   * - IBIAS
+     - current in
+     - 100 nA bias reference
+   * - ITEST
+     - current in
+     - test current, mirrored 1:1 into each pixel in test mode; the pin is held at VREF
+   * - VREF
+     - reference
+     - 0.25 V, detector bias (gates only)
+   * - VRST
+     - reference
+     - 1.50 V, pixel reset level; sources the detector current while a pixel is in reset
+   * - VCOL
+     - reference
+     - 0.95 V, master and slave reference (low impedance)
+   * - CLK
+     - digital in
+     - 5 MHz bench clock
+   * - RST_N
+     - digital in
+     - asynchronous reset of the sequencer, active low
+   * - TEST_REQ
+     - digital in
+     - test-mode request, taken at clock 20 of a frame
+
+Frame
+-----
+
+A frame is 40 clocks of 200 ns. Phase A is the first half of a clock and phase B the second.
+After RST_N is released the sequencer synchronises it in two clocks and starts its counter at
+clock 20 with every pixel in reset, so the first frame is whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Asserted
+   * - CW (master and slave awake)
+     - clocks 1 to 18
+   * - MRST (master reset)
+     - phase A of clocks 2 to 17
+   * - TX of read k
+     - phase B of clock 2 + k
+   * - TRACK[k mod 2]
+     - phase B of clock 2 + k
+   * - SEL[k mod 2]
+     - clock 3 + k
+   * - CS (bus driven)
+     - clocks 3 to 18; read k is on the bus in clock 3 + k
+   * - RST of read k
+     - from the start of clock 3 + k to the start of phase B of clock (k - 8) mod 40
+   * - TEST_EN
+     - TEST_REQ registered at clock 20
+
+Each pixel integrates for exactly 10 clocks (2 us). The bus holds
+
+    V(BUS) = VCOL + (Cint / Ca)(VCOL - VRST) + Iph Tw / Ca
+
+with Cint = Ca (equal MIM capacitors) and Tw the window plus the 100 ns transfer, so the bus spans
+about 0.40 V (dark) to 1.45 V (300 nA) at tt.
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Injection efficiency, least of 100 / 200 / 300 nA
+     - >= 0.99
+     - 0.9952
+     - 0.9959
+     - 0.9958
+     - 0.9927
+   * - Injection loop phase margin, least (degrees)
+     - >= 45
+     - 60.3
+     - 61.1
+     - 59.5
+     - 58.8
+   * - Pixel offset sigma, 30 samples (mV)
+     - <= 4
+     - 2.39
+     - not run
+     - not run
+     - not run
+   * - Test-mode error at 200 nA (%)
+     - <= 2
+     - 0.84
+     - 0.89
+     - 0.88
+     - 0.78
+   * - Master phase margin, lesser of two phases (degrees)
+     - >= 60
+     - 67.7
+     - 70.7
+     - 70.1
+     - 62.8
+   * - Slave phase margin (degrees)
+     - >= 60
+     - 82.5
+     - 83.8
+     - 83.6
+     - 82.4
+   * - Slave settling, 1 V to 1 mV (ns)
+     - <= 200
+     - 115.7
+     - 144.9
+     - 137.3
+     - 117.1
+   * - Column read error (% of 1 V)
+     - <= 5
+     - 0.67
+     - 3.88
+     - 1.26
+     - 1.73
+   * - Column nonlinearity (% of 1 V)
+     - <= 1
+     - 0.76
+     - 0.64
+     - 0.87
+     - 1.09 (missed)
+   * - Power per pixel (uW)
+     - <= 1 at tt
+     - 0.58
+     - 0.42
+     - 0.46
+     - 0.91
+   * - Slave wake (ns, stretch)
+     - <= 200
+     - 61.5
+     - 144.0
+     - 64.5
+     - 67.5
+   * - Slave standby (nA, stretch)
+     - <= 50
+     - 26.1
+     - 25.4
+     - 35.3
+     - 24.5
+
+The pixel offset row is judged at tt with 30 fixed-seed samples; the other corners were not run
+with mismatch. The column figures come from two frames of the whole column with its sequencer
+cosimulated in Icarus, with sixteen detector currents from 100 to 300 nA, 13.3 nA apart, in an
+order that alternates low and high currents from read to read.
+
+Power counts VDD times the frame-average current drawn from VDD and from every reference and
+bias pin (a sunk current counting as drawn), less the sixteen detector currents. The sequencer's
+own power is not included.
+
+Test mode
+---------
+
+With TEST_EN asserted, each pixel's test NMOS sinks a copy of ITEST from its DET node, so an
+unbonded pixel integrates as a bonded one would at the same current. The figure above is the
+settled state. After TEST_EN rises, an unbonded pixel's amplifier output must climb from its
+idle level, which takes longer than one frame, so the first test frame after entry reads wrong
+and must be discarded.
+
+Column waveforms
+----------------
+
+.. image:: column_tt.png
+
+The bus and the integration node of read 1 (300 nA) over the last frame of the column bench at
+tt (``make column``; schematic).
