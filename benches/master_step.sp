@@ -75,7 +75,7 @@ xbot_high_p vcol off bot_high vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad
 
 .control
 set num_threads=1
-save mout_low mout_high vmaster_low#branch vmaster_high#branch
+save mout_low mout_high int_low int_high vcol vmaster_low#branch vmaster_high#branch
 tran 0.1n 400n 0 0.2n
 
 meas tran final_low find v(mout_low) at=399n
@@ -96,5 +96,20 @@ print settle_low settle_high
 print master_settle_ns
 print master_error_mv
 print active_ua
+
+* end of phase B against VCOL + (VCOL - V_INT), with V_INT nominal and as left by the precharge switch
+meas tran vcol_end find v(vcol) at=399n
+meas tran int_low_start find v(int_low) at=99n
+meas tran int_high_start find v(int_high) at=99n
+let final_low_mv = 1e3 * (final_low - (2 * vcol_end - 0.5))
+let final_high_mv = 1e3 * (final_high - (2 * vcol_end - 1.5))
+let master_final_mv = max(abs(final_low_mv), abs(final_high_mv))
+let pixel_low_mv = 1e3 * (final_low - (2 * vcol_end - int_low_start))
+let pixel_high_mv = 1e3 * (final_high - (2 * vcol_end - int_high_start))
+let master_pixel_mv = max(abs(pixel_low_mv), abs(pixel_high_mv))
+print final_low_mv final_high_mv
+print master_final_mv
+print pixel_low_mv pixel_high_mv
+print master_pixel_mv
 .endc
 .end

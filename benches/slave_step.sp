@@ -70,5 +70,12 @@ print up1 down up2
 print read3 read5 read6 read8
 print settle_ns
 print memory_mv
+
+* reads against the held levels
+let read_low_mv = 1e3 * (read3 - 0.40)
+let read_high_mv = 1e3 * (read6 - 1.40)
+let slave_read_mv = max(abs(read_low_mv), abs(read_high_mv))
+print read_low_mv read_high_mv
+print slave_read_mv
 .endc
 .end

@@ -89,3 +89,44 @@ Probe placement in the master
 With the Miller capacitor on the MOUT side of the loop probe, the broken loop had an unstable
 open-loop pole and Tian's method printed a margin of 390 degrees. The capacitor sits on the
 amplifier side of the probe, so the whole feedback and load are on the loop side.
+
+Master settling in phase B
+--------------------------
+
+The first master, a Miller two-stage amplifier at 5 uA, crossed unity at 4.5 MHz in phase B and
+was still 24 to 74 mV from its final value at the end of phase B (master_step, all corners). It was
+rebuilt around a weak-inversion input pair (six tail units), a short output PMOS so that the
+output node's capacitance stays small next to a 50 fF Miller capacitor, a class-AB output NMOS whose
+gate level comes from its own 100 nA branch, and a tail boost taken from a copy of the output
+current. It settles to 1 mV in 77 to 92 ns at 5.5 to 6.8 uA. In phase B the output gate floats,
+so master_loop ties it to its reset level through 1 Gohm for the operating point; without that the
+AC analysis found the gate at a leakage-defined level and a wrong loop.
+
+Column bench run time
+---------------------
+
+The column bench (about 1,000 transistors with its forty line drivers, 16.45 us with the sequencer
+cosimulated in Icarus) took 461 s of analysis at tt, 427 s at ss_cold, 392 s at ss_hot and 463 s
+at ff_hot in the whole run, four benches at a time on eight cores. With the transient step capped
+at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and 0.757% with the
+cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
+
+Bias kick at wake and sleep
+---------------------------
+
+The first whole run showed the pixels of one frame integrating unevenly: at tt read 0 integrated
+4% less than its current and reads 9 to 15 up to 2% less, so nonlinearity reached 1.09% at ff_hot.
+A run with DET, TAIL, NREF, PBQ and the IBIAS net saved showed the cause. When CW rises the master
+and slave connect their mirrors to the IBIAS net, which was also their gate line, and kick it by
++14 mV. The bias block mirrors that node into the PMOS diode, so PBQ fell by 10 mV and recovered
+over about 3 us, and the same happened the other way when CW fell. Every DET of a quad followed with
+a slow common-mode drift of 6 to 12 mV, and a DET that moves during a window moves charge through
+the detector's 1 pF (6 mV is 3% of the 200 fC of a 100 nA pixel).
+
+Slave and master accuracy at ss_cold
+------------------------------------
+
+At ss_cold the column read 3.88% low at worst (limit 5%). In the same run COL sat at 0.943 V in
+phase B against VCOL = 0.95 V, the master's output ended 9.5 to 15 mV below its ideal level, and
+the bus was 16 to 28 mV below the master's output, rising with the level: about -5 mV of offset and
+2% of gain error in the slave, whose one-stage amplifier has little loop gain at ss_cold.

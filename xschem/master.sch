@@ -26,12 +26,13 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=D}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=COL}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {long, so the first stage has gain and D sits close to X} 1080 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
@@ -125,18 +126,18 @@ C {lab_pin.sym} 1480 600 0 0 {name=l84 lab=G2}
 C {lab_pin.sym} 1520 630 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 1520 600 0 0 {name=l86 lab=VSS}
 T {adds tail current while Mout_n sinks} 1380 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l87 lab=X}
 C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=OUT}
-T {Miller, 50 fF} 1680 660 0 0 0.2 0.2 {}
+T {Miller, 60 fF} 1680 660 0 0 0.2 0.2 {}
 C {vsource.sym} 2100 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l89 lab=MOUT}
 C {lab_pin.sym} 2100 630 0 0 {name=l90 lab=OUT}
 T {0 V loop probe} 1980 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.23 L=17.23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l91 lab=COL}
 C {lab_pin.sym} 0 930 0 0 {name=l92 lab=MOUT}
-T {0.6 pF, same as Cint} -120 960 0 0 0.2 0.2 {}
+T {Cint plus about 2 fF of junctions on the pixel's INT} -120 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l93 lab=COL}
 C {lab_pin.sym} 280 900 0 0 {name=l94 lab=MRST}

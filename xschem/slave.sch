@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l35 lab=OUT}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VDD}
 T {2 x each input branch} -120 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mout_n L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l37 lab=OUT}
+C {lab_pin.sym} 320 270 0 0 {name=l37 lab=KN}
 C {lab_pin.sym} 280 300 0 0 {name=l38 lab=DN}
 C {lab_pin.sym} 320 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l40 lab=VSS}
@@ -61,12 +61,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=Cboost_n W=7 L=7 MF=1 model=
 C {lab_pin.sym} 600 270 0 0 {name=l41 lab=GN}
 C {lab_pin.sym} 600 330 0 0 {name=l42 lab=INN}
 T {about 0.1 pF} 480 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Mboost_n L=1 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=Mboost_n L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l43 lab=KN}
 C {lab_pin.sym} 880 300 0 0 {name=l44 lab=GN}
 C {lab_pin.sym} 920 330 0 0 {name=l45 lab=NS}
 C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VSS}
-T {sinks the bus when INN jumps up} 780 360 0 0 0.2 0.2 {}
+T {sinks the bus when INN jumps up, same W as Mdiode_n for an exact 2:1} 780 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mcw_boost_n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=NS}
 C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=CW}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 320 1470 0 0 {name=l155 lab=OUT}
 C {lab_pin.sym} 280 1500 0 0 {name=l156 lab=VCOL}
 C {lab_pin.sym} 320 1530 0 0 {name=l157 lab=KN}
 C {lab_pin.sym} 320 1500 0 0 {name=l158 lab=VSS}
-T {cascode on VCOL, so the bus never reaches GN} 180 1560 0 0 0.2 0.2 {}
+T {cascode on VCOL for Mout_n and Mboost_n, so the bus never reaches GN} 180 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=Mcas_p L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l159 lab=KP}
 C {lab_pin.sym} 580 1500 0 0 {name=l160 lab=VCOL}
