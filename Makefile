@@ -4,6 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 RUN := build/signoff/column.sim.column/spec/column/tt
 
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
 # benches and post scripts call python3: use Debian's, which carries pytest and matplotlib
 export PATH := $(CURDIR)/build/bin:$(PATH)
 

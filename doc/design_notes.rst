@@ -130,3 +130,13 @@ At ss_cold the column read 3.88% low at worst (limit 5%). In the same run COL sa
 phase B against VCOL = 0.95 V, the master's output ended 9.5 to 15 mV below its ideal level, and
 the bus was 16 to 28 mV below the master's output, rising with the level: about -5 mV of offset and
 2% of gain error in the slave, whose one-stage amplifier has little loop gain at ss_cold.
+
+Slave offset after wake
+-----------------------
+
+With the master and slave corrected on their own benches, the column at ss_cold still read 33 to
+42 mV low. A run with the slave's nodes saved showed the master's output within about 3 mV of its
+ideal level, and the slave's inverting input settling at 0.916 to 0.922 V instead of VCOL through
+every read of the frame, so the slave carried about -29 mV of offset in the column but not on
+slave_step. The column puts the slave to sleep every frame and wakes it only two clocks before the
+first read, while slave_step kept it awake.
