@@ -26,7 +26,7 @@ vten ten_src 0 0
 rten ten_src test_en 1k
 vtenb tenb_src 0 {vdd}
 rtenb tenb_src test_en_b 1k
-xbias vdd vss ibias itest vref test_en test_en_b pbq tgate bias
+xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate bias
 
 * pixels held in reset, transfer gates open
 vrstb rstb_src 0 0

@@ -1,4 +1,4 @@
-slave settling and memory, holds at 0.40 and 1.40 V read in turn
+slave settling and memory after wake, holds at 0.40 and 1.40 V read in turn
 
 .param vdd=1.8
 
@@ -11,22 +11,40 @@ ibias vdd nb 100n
 rbias vdd nb 100meg
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* awake with the bus off until 400 ns, asleep for 22 clocks, awake again from clock 1 at 4800 ns
+vcw cw_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 4800n 0 4801n {vdd})
+vcwb cwb_src 0 pwl(0 0 400n 0 401n {vdd} 4800n {vdd} 4801n 0)
+rcw cw_src cw 1k
+rcwb cwb_src cwb 1k
+
+* bus on from clock 3 to the end of clock 18
+vcs cs_src 0 pwl(0 0 5200n 0 5201n {vdd} 8400n {vdd} 8401n 0)
+vcsb csb_src 0 pwl(0 {vdd} 5200n {vdd} 5201n 0 8400n 0 8401n {vdd})
+rcs cs_src cs 1k
+rcsb csb_src csb 1k
+
 * master output, reset level in phase A and the next read's level in phase B until its track gate opens
-vmout mout_src 0 pwl(0 0.95 100n 0.95 101n 0.40 202n 0.40 203n 0.95 300n 0.95 301n 1.40 402n 1.40 403n 0.95
-+ 500n 0.95 501n 0.40 602n 0.40 603n 0.95 700n 0.95 701n 0.40 802n 0.40 803n 0.95 900n 0.95 901n 0.40 1002n 0.40 1003n 0.95
-+ 1100n 0.95 1101n 1.40 1202n 1.40 1203n 0.95 1300n 0.95 1301n 1.40 1402n 1.40 1403n 0.95 1500n 0.95 1501n 1.40 1602n 1.40 1603n 0.95)
+vmout mout_src 0 pwl(0n 0.95 5100n 0.95 5101n 0.40 5202n 0.40 5203n 0.95 5300n 0.95 5301n 1.40
++ 5402n 1.40 5403n 0.95 5500n 0.95 5501n 0.40 5602n 0.40 5603n 0.95 5700n 0.95 5701n 0.40 5802n 0.40
++ 5803n 0.95 5900n 0.95 5901n 0.40 6002n 0.40 6003n 0.95 6100n 0.95 6101n 1.40 6202n 1.40 6203n 0.95
++ 6300n 0.95 6301n 1.40 6402n 1.40 6403n 0.95 6500n 0.95 6501n 1.40 6602n 1.40 6603n 0.95 6700n 0.95
++ 6701n 0.40 6802n 0.40 6803n 0.95 6900n 0.95 6901n 1.40 7002n 1.40 7003n 0.95 7100n 0.95 7101n 0.40
++ 7202n 0.40 7203n 0.95 7300n 0.95 7301n 0.40 7402n 0.40 7403n 0.95 7500n 0.95 7501n 0.40 7602n 0.40
++ 7603n 0.95 7700n 0.95 7701n 1.40 7802n 1.40 7803n 0.95 7900n 0.95 7901n 1.40 8002n 1.40 8003n 0.95
++ 8100n 0.95 8101n 1.40 8202n 1.40 8203n 0.95)
 rmout mout_src mout 100
 
-* reads in clocks 1 to 8 (0.40 1.40 0.40 0.40 0.40 1.40 1.40 1.40), hold 0 in odd clocks
+* read k tracks in phase B of clock 2 + k and is selected in clock 3 + k, k = 0 to 15
+* levels 0.40 1.40 0.40 0.40 0.40 1.40 1.40 1.40, twice
 * every switch closes 2 ns after its partner opens
-vtrack0 track0_src 0 pulse(0 {vdd} 102n 1n 1n 97n 400n)
-vtrackb0 trackb0_src 0 pulse({vdd} 0 102n 1n 1n 97n 400n)
-vtrack1 track1_src 0 pulse(0 {vdd} 302n 1n 1n 97n 400n)
-vtrackb1 trackb1_src 0 pulse({vdd} 0 302n 1n 1n 97n 400n)
-vsel0 sel0_src 0 pulse(0 {vdd} 202n 1n 1n 197n 400n)
-vselb0 selb0_src 0 pulse({vdd} 0 202n 1n 1n 197n 400n)
-vsel1 sel1_src 0 pulse(0 {vdd} 402n 1n 1n 197n 400n)
-vselb1 selb1_src 0 pulse({vdd} 0 402n 1n 1n 197n 400n)
+vtrack0 track0_src 0 pulse(0 {vdd} 5102n 1n 1n 97n 400n)
+vtrackb0 trackb0_src 0 pulse({vdd} 0 5102n 1n 1n 97n 400n)
+vtrack1 track1_src 0 pulse(0 {vdd} 5302n 1n 1n 97n 400n)
+vtrackb1 trackb1_src 0 pulse({vdd} 0 5302n 1n 1n 97n 400n)
+vsel0 sel0_src 0 pulse(0 {vdd} 5202n 1n 1n 197n 400n)
+vselb0 selb0_src 0 pulse({vdd} 0 5202n 1n 1n 197n 400n)
+vsel1 sel1_src 0 pulse(0 {vdd} 5402n 1n 1n 197n 400n)
+vselb1 selb1_src 0 pulse({vdd} 0 5402n 1n 1n 197n 400n)
 rtrack0 track0_src track0 1k
 rtrackb0 trackb0_src trackb0 1k
 rtrack1 track1_src track1 1k
@@ -35,46 +53,61 @@ rsel0 sel0_src sel0 1k
 rselb0 selb0_src selb0 1k
 rsel1 sel1_src sel1 1k
 rselb1 selb1_src selb1 1k
-von on_src 0 {vdd}
-ron on_src on 1k
-voff off_src 0 0
-roff off_src off 1k
 
-* bus off in the first clock, as in the frame, so the booster gates are refreshed
-vcs cs_src 0 pwl(0 0 200n 0 201n {vdd})
-vcsb csb_src 0 pwl(0 {vdd} 200n {vdd} 201n 0)
-rcs cs_src cs 1k
-rcsb csb_src csb 1k
-
-xdut vdd 0 mout vcol bus track0 track1 trackb0 trackb1 sel0 sel1 selb0 selb1 cs csb on off nb slave
+xdut vdd 0 mout vcol bus track0 track1 trackb0 trackb1 sel0 sel1 selb0 selb1 cs csb cw cwb nb slave
 cbus bus 0 0.6p
 
 .control
 set num_threads=1
 save bus
-tran 0.1n 1800n 0 0.2n
+tran 0.1n 8400n 0 0.2n
 
-meas tran read2 find v(bus) at=599n
-meas tran read3 find v(bus) at=799n
-meas tran read5 find v(bus) at=1199n
-meas tran read6 find v(bus) at=1399n
-meas tran read8 find v(bus) at=1799n
+* bus at the end of each read
+meas tran read0 find v(bus) at=5399n
+meas tran read1 find v(bus) at=5599n
+meas tran read2 find v(bus) at=5799n
+meas tran read3 find v(bus) at=5999n
+meas tran read4 find v(bus) at=6199n
+meas tran read5 find v(bus) at=6399n
+meas tran read6 find v(bus) at=6599n
+meas tran read7 find v(bus) at=6799n
+meas tran read8 find v(bus) at=6999n
+meas tran read9 find v(bus) at=7199n
+meas tran read10 find v(bus) at=7399n
+meas tran read11 find v(bus) at=7599n
+meas tran read12 find v(bus) at=7799n
+meas tran read13 find v(bus) at=7999n
+meas tran read14 find v(bus) at=8199n
+meas tran read15 find v(bus) at=8399n
 
-* last exit from 1 mV of the final value after each swap
-let up1 = vecmax(time * (abs(v(bus) - read2) gt 1m) * (time gt 400n) * (time lt 599n)) - 400n
-let down = vecmax(time * (abs(v(bus) - read3) gt 1m) * (time gt 600n) * (time lt 799n)) - 600n
-let up2 = vecmax(time * (abs(v(bus) - read6) gt 1m) * (time gt 1200n) * (time lt 1399n)) - 1200n
-let settle_ns = 1e9 * max(max(up1, down), up2)
-let memory_mv = 1e3 * max(abs(read5 - read3), abs(read8 - read6))
-print up1 down up2
-print read3 read5 read6 read8
+* last exit from 1 mV of the final value after each swap, early and late
+let swap1 = vecmax(time * (abs(v(bus) - read1) gt 1m) * (time gt 5400n) * (time lt 5599n)) - 5400n
+let swap2 = vecmax(time * (abs(v(bus) - read2) gt 1m) * (time gt 5600n) * (time lt 5799n)) - 5600n
+let swap5 = vecmax(time * (abs(v(bus) - read5) gt 1m) * (time gt 6200n) * (time lt 6399n)) - 6200n
+let swap8 = vecmax(time * (abs(v(bus) - read8) gt 1m) * (time gt 6800n) * (time lt 6999n)) - 6800n
+let swap9 = vecmax(time * (abs(v(bus) - read9) gt 1m) * (time gt 7000n) * (time lt 7199n)) - 7000n
+let swap10 = vecmax(time * (abs(v(bus) - read10) gt 1m) * (time gt 7200n) * (time lt 7399n)) - 7200n
+let swap13 = vecmax(time * (abs(v(bus) - read13) gt 1m) * (time gt 7800n) * (time lt 7999n)) - 7800n
+let settle_ns = 1e9 * max(max(max(max(max(max(max(swap1, swap2), swap5), swap8), swap9), swap10), swap13), 0)
+
+* a read after the other level against a repeated read
+let memory_mv = 1e3 * max(max(abs(read4 - read2), abs(read7 - read5)), max(abs(read12 - read10), abs(read15 - read13)))
 print settle_ns
 print memory_mv
 
-* reads against the held levels
-let read_low_mv = 1e3 * (read3 - 0.40)
-let read_high_mv = 1e3 * (read6 - 1.40)
+* worst read against its held level, from the reads after the first
+let low_max = 1e3 * (max(max(max(max(max(max(read2, read3), read4), read8), read10), read11), read12) - 0.40)
+let low_min = 1e3 * (min(min(min(min(min(min(read2, read3), read4), read8), read10), read11), read12) - 0.40)
+let read_low_mv = low_max * (abs(low_max) ge abs(low_min)) + low_min * (abs(low_max) lt abs(low_min))
+let high_max = 1e3 * (max(max(max(max(max(max(read5, read6), read7), read9), read13), read14), read15) - 1.40)
+let high_min = 1e3 * (min(min(min(min(min(min(read5, read6), read7), read9), read13), read14), read15) - 1.40)
+let read_high_mv = high_max * (abs(high_max) ge abs(high_min)) + high_min * (abs(high_max) lt abs(high_min))
 let slave_read_mv = max(abs(read_low_mv), abs(read_high_mv))
+let early_low_mv = 1e3 * (read2 - 0.40)
+let late_low_mv = 1e3 * (read12 - 0.40)
+let early_high_mv = 1e3 * (read5 - 1.40)
+let late_high_mv = 1e3 * (read15 - 1.40)
+print early_low_mv late_low_mv early_high_mv late_high_mv
 print read_low_mv read_high_mv
 print slave_read_mv
 .endc

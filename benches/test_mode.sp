@@ -27,7 +27,7 @@ vten_n ten_n_src 0 0
 rten_n ten_n_src test_en_n 1k
 vtenb_n tenb_n_src 0 {vdd}
 rtenb_n tenb_n_src test_en_b_n 1k
-xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n tgate_n bias
+xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n nb_n tgate_n bias
 
 * test mode: no detectors, ITEST mirrored into every pixel
 ibias_t 0 ibias_t 100n
@@ -38,7 +38,7 @@ vten_t ten_t_src 0 {vdd}
 rten_t ten_t_src test_en_t 1k
 vtenb_t tenb_t_src 0 0
 rtenb_t tenb_t_src test_en_b_t 1k
-xbias_t vdd vss ibias_t itest_t vref test_en_t test_en_b_t pbq_t tgate_t bias
+xbias_t vdd vss ibias_t itest_t vref test_en_t test_en_b_t pbq_t nb_t tgate_t bias
 
 * reset released at trst, transfer closed at trst + tint, both quads
 vrstb rstb_src 0 pulse(0 {vdd} {trst} 1n 1n 1 2)

@@ -4,33 +4,55 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mnq L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PBQ}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PD}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBIAS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mpq L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PBQ}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PBQ}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PD}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {bias units} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mcnb L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpn L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 920 30 0 0 {name=l60 lab=NB}
+C {lab_pin.sym} 880 0 0 0 {name=l61 lab=PD}
+C {lab_pin.sym} 920 0 0 0 {name=l62 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=NB}
+C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1180 0 0 0 {name=l65 lab=NB}
+C {lab_pin.sym} 1220 0 0 0 {name=l66 lab=VSS}
+T {bias units, 100 nA each} -40 60 0 0 0.2 0.2 {}
+T {separate NB diode, takes the kicks of the master and slave when CW switches} 860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mrf L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l67 lab=PD}
+C {lab_pin.sym} 1520 30 0 0 {name=l68 lab=PBQ}
+C {lab_pin.sym} 1480 0 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1520 0 0 0 {name=l70 lab=VSS}
+T {always on, about 0.3 Mohm, a low-pass filter into PBQ with Mcpbq. Longer fails the ss operating point} 1460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mcib L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 830 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 20 800 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mcpbq L=6 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mcpbq L=10 W=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 320 830 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 280 800 0 0 {name=l19 lab=PBQ}
 C {lab_pin.sym} 320 800 0 0 {name=l20 lab=VDD}
-T {decoupling against kicks from the master and slave} -40 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mcnb L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 620 830 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NB}
+C {lab_pin.sym} 620 800 0 0 {name=l74 lab=VSS}
+T {decoupling, about 0.6 pF on IBIAS and NB and 1 pF on PBQ} -40 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 1230 0 0 {name=l22 lab=TTAIL}
@@ -90,4 +112,5 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=VREF}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=TEST_EN}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=TEST_EN_B}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=PBQ}
-C {opin.sym} -400 -440 0 0 {name=p9 lab=TGATE}
+C {opin.sym} -400 -440 0 0 {name=p10 lab=NB}
+C {opin.sym} -400 -420 0 0 {name=p9 lab=TGATE}

@@ -225,6 +225,12 @@ C {lab_pin.sym} 580 1500 0 0 {name=l160 lab=VCOL}
 C {lab_pin.sym} 620 1530 0 0 {name=l161 lab=OUT}
 C {lab_pin.sym} 620 1500 0 0 {name=l162 lab=VDD}
 T {cascode on VCOL, so the bus never reaches GP} 480 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=Mrefresh_pn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 0 {name=l163 lab=GP}
+C {lab_pin.sym} 880 1500 0 0 {name=l164 lab=CS_B}
+C {lab_pin.sym} 920 1530 0 0 {name=l165 lab=DB}
+C {lab_pin.sym} 920 1500 0 0 {name=l166 lab=VSS}
+T {DB drops to about 0.5 V at ss, too low for Mrefresh_p alone} 780 1560 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=MOUT}
