@@ -65,7 +65,7 @@ C {lab_pin.sym} 280 1200 0 0 {name=l27 lab=ITEST}
 C {lab_pin.sym} 320 1200 0 0 {name=l28 lab=TTAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mtp2 L=8 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l29 lab=TTAIL}
-C {lab_pin.sym} 620 1230 0 0 {name=l30 lab=TOUT}
+C {lab_pin.sym} 620 1230 0 0 {name=l30 lab=TAMP}
 C {lab_pin.sym} 580 1200 0 0 {name=l31 lab=VREF}
 C {lab_pin.sym} 620 1200 0 0 {name=l32 lab=TTAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=Mtn1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 320 1630 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 280 1600 0 0 {name=l35 lab=TD1}
 C {lab_pin.sym} 320 1600 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=Mtn2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 0 {name=l37 lab=TOUT}
+C {lab_pin.sym} 620 1570 0 0 {name=l37 lab=TAMP}
 C {lab_pin.sym} 620 1630 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 580 1600 0 0 {name=l39 lab=TD1}
 C {lab_pin.sym} 620 1600 0 0 {name=l40 lab=VSS}
@@ -89,6 +89,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=34 L=34 MF=1 model=cap
 C {lab_pin.sym} 900 1170 0 0 {name=l45 lab=TOUT}
 C {lab_pin.sym} 900 1230 0 0 {name=l46 lab=ITEST}
 T {Miller capacitor across Mtd, so the TGATE line is not the dominant pole} 860 1260 0 0 0.2 0.2 {}
+C {vsource.sym} 1500 1200 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 1500 1170 0 0 {name=l75 lab=TOUT}
+C {lab_pin.sym} 1500 1230 0 0 {name=l76 lab=TAMP}
+T {0 V loop probe} 1380 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtgn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l47 lab=TGATE}
 C {lab_pin.sym} 320 430 0 0 {name=l48 lab=TOUT}
