@@ -140,3 +140,34 @@ ideal level, and the slave's inverting input settling at 0.916 to 0.922 V instea
 every read of the frame, so the slave carried about -29 mV of offset in the column but not on
 slave_step. The column puts the slave to sleep every frame and wakes it only two clocks before the
 first read, while slave_step kept it awake.
+
+The slave's PMOS refresh switch at ss_cold
+------------------------------------------
+
+The cause of that offset was a refresh switch. While the bus is released the slave copies its
+mirror gates onto the booster gates, and the PMOS booster's gate was refreshed from DB (about
+0.515 V at ss_cold) through a PMOS alone, whose gate at VSS gave it about 0.5 V of drive, so it did
+not conduct. During sleep DB rose to about 0.79 V and the booster gate followed, and after wake it
+stayed there for the whole frame. An NMOS on CS_B in parallel makes the switch a transmission gate.
+slave_step now follows the frame (asleep for 22 clocks, awake two clocks before the bus is taken,
+sixteen reads in one CS window) and reads within 2.3 mV at every corner.
+
+Master and slave kicks on the quads' bias
+-----------------------------------------
+
+The master and slave now take their mirror gates from NB, a unit NMOS diode of their own fed by a
+mirrored 100 nA, and PBQ is joined to its PMOS diode through an always-on long device (W=0.42
+L=10, about 0.3 Mohm at tt) with about 1 pF on the line. PBQ now stays within 0.01 mV when CW
+steps. The extra branch costs 100 nA.
+
+Column start-up
+---------------
+
+At the operating point every cosimulated output is 0, so the pixels were not in reset, their INT
+nodes fell to about -0.4 V, their DETs collapsed to about 0.05 V, and after start-up the quads rang
+with a period of about 8 us, well into the measured second frame (read 0 integrated 4% less than
+its current and the nonlinearity read 1.12 to 1.57%). The sequencer's cosimulation wrapper now
+sends the reset lines inverted and their bridge swaps its levels back, so the operating point
+starts with every pixel in reset, as the sequencer itself holds them from RST_N. The DETs then start
+at 0.2495 V. A chip at power-up still needs that settling time, with RST_N held low, before its
+first frame is good.

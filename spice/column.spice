@@ -108,12 +108,12 @@ aclock [CLK RST_N TEST_REQ] [clk_d rst_n_d test_req_d] seq_in
 .model seq_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
 aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-* the reset lines come up asserted, as the sequencer holds every pixel in reset from power-up,
-* so the operating point starts with the pixels reset and their loops settled
+* the reset lines arrive inverted and their bridge swaps its levels back, because every cosimulated
+* output is 0 at the operating point and the pixels must start in reset, as the sequencer holds them
 aout_rst [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15] [seq_rst0_o seq_rst1_o seq_rst2_o seq_rst3_o seq_rst4_o seq_rst5_o seq_rst6_o seq_rst7_o seq_rst8_o seq_rst9_o seq_rst10_o seq_rst11_o seq_rst12_o seq_rst13_o seq_rst14_o seq_rst15_o] seq_out_rst
-.model seq_out_rst dac_bridge (out_low=0 out_high={vdd} out_undef={vdd} t_rise=1e-9 t_fall=1e-9)
+.model seq_out_rst dac_bridge (out_low={vdd} out_high=0 t_rise=1e-9 t_fall=1e-9)
 aout [d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en] [seq_tx0_o seq_tx1_o seq_tx2_o seq_tx3_o seq_tx4_o seq_tx5_o seq_tx6_o seq_tx7_o seq_tx8_o seq_tx9_o seq_tx10_o seq_tx11_o seq_tx12_o seq_tx13_o seq_tx14_o seq_tx15_o seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o] seq_out
-.model seq_out dac_bridge (out_low=0 out_high={vdd} out_undef=0 t_rise=1e-9 t_fall=1e-9)
+.model seq_out dac_bridge (out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)
 * output resistance of the sequencer's cells
 rseq_rst0 seq_rst0_o seq_rst0 2k
 rseq_rst1 seq_rst1_o seq_rst1 2k

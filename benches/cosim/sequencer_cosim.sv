@@ -39,7 +39,9 @@ module sequencer_cosim (
         for (int k = 0; k < 16; k++) reversed[k] = value[15 - k];
     endfunction
 
-    assign pixel = {reversed(rst), reversed(tx)};
+    // the reset lines cross their bridge inverted (its levels are swapped in the column), because
+    // every output is 0 at the operating point and the pixels must start in reset
+    assign pixel = {reversed(~rst), reversed(tx)};
     assign column = {mrst, track[0], track[1], sel[0], sel[1], cs, cw, test_en};
 
 endmodule
