@@ -10,7 +10,7 @@ export PDK ?= sky130A
 # benches and post scripts call python3: use Debian's, which carries pytest and matplotlib
 export PATH := $(CURDIR)/build/bin:$(PATH)
 
-.PHONY: all deps netlists sequencer column test unit signoff clean
+.PHONY: all deps netlists sequencer column extra test unit signoff clean
 
 all: netlists sequencer
 
@@ -44,6 +44,12 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv benches/sequencer_tb.sv
 column: deps netlists sequencer
 	signoff sim signoff/column.toml column --corner tt
 	PYTHONPATH=. python3 doc/plot_column.py $(RUN)/column.dat doc/column_tt.png
+
+# benches that no row of the limits judges, at every corner
+extra: deps netlists
+	signoff sim signoff/column.toml itest_loop --corner tt,ss_cold,ss_hot,ff_hot
+	signoff sim signoff/column.toml master_step --corner tt,ss_cold,ss_hot,ff_hot
+	signoff sim signoff/column.toml line_driver --corner tt,ss_cold,ss_hot,ff_hot
 
 unit: deps
 	python3 -m pytest -q tests

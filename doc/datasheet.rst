@@ -128,7 +128,7 @@ Performance
      - 58.8
    * - Pixel offset sigma, 30 samples (mV)
      - <= 4
-     - 2.39
+     - 3.08
      - not run
      - not run
      - not run
@@ -140,61 +140,113 @@ Performance
      - 0.78
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
-     - 67.7
-     - 70.7
-     - 70.1
-     - 62.8
+     - 66.3
+     - 69.4
+     - 68.6
+     - 63.3
    * - Slave phase margin (degrees)
      - >= 60
-     - 82.5
-     - 83.8
-     - 83.6
-     - 82.4
+     - 82.0
+     - 83.1
+     - 82.9
+     - 82.1
    * - Slave settling, 1 V to 1 mV (ns)
      - <= 200
-     - 115.7
-     - 144.9
-     - 137.3
-     - 117.1
+     - 106.7
+     - 131.9
+     - 125.7
+     - 109.9
    * - Column read error (% of 1 V)
      - <= 5
-     - 0.67
-     - 3.88
-     - 1.26
-     - 1.73
+     - 0.47
+     - 0.85
+     - 0.56
+     - 1.82
    * - Column nonlinearity (% of 1 V)
      - <= 1
-     - 0.76
-     - 0.64
-     - 0.87
-     - 1.09 (missed)
+     - 0.17
+     - 0.23
+     - 0.15
+     - 0.26
    * - Power per pixel (uW)
      - <= 1 at tt
-     - 0.58
-     - 0.42
+     - 0.60
      - 0.46
-     - 0.91
+     - 0.49
+     - 0.94
    * - Slave wake (ns, stretch)
      - <= 200
-     - 61.5
-     - 144.0
-     - 64.5
-     - 67.5
+     - 67.9
+     - 58.0
+     - 72.5
+     - 77.5
    * - Slave standby (nA, stretch)
      - <= 50
+     - 25.3
      - 26.1
-     - 25.4
-     - 35.3
-     - 24.5
+     - 31.1
+     - 24.6
 
-The pixel offset row is judged at tt with 30 fixed-seed samples; the other corners were not run
-with mismatch. The column figures come from two frames of the whole column with its sequencer
-cosimulated in Icarus, with sixteen detector currents from 100 to 300 nA, 13.3 nA apart, in an
-order that alternates low and high currents from read to read.
+These figures come from the whole ``signoff run signoff/column.toml``. The pixel offset row is
+judged at tt with 30 fixed-seed samples; the other corners were not run with mismatch. The column
+figures come from two frames of the whole column with its sequencer cosimulated in Icarus, with
+sixteen detector currents from 100 to 300 nA, 13.3 nA apart, in an order that alternates low and
+high currents from read to read. Each corner of the column bench took 456 to 512 s of analysis
+with four corners at a time on eight cores.
 
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The sequencer's
 own power is not included.
+
+No row of the locked limits judges the benches below, so ``signoff run`` does not run them. Their
+figures come from ``make extra`` (``signoff sim`` at each corner, schematic). The second column gives
+the target the design was held to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ITEST regulator phase margin, least of 100 / 200 / 300 nA (degrees)
+     - 56.2 at ff_hot
+     - 60.1
+     - 63.9
+     - 62.5
+     - 56.2
+   * - Master settling to 1 mV after TX closes (ns)
+     - under 100 (phase B)
+     - 79.9
+     - 87.9
+     - 96.7
+     - 70.1
+   * - Master output against its ideal level (mV, worse of 0.5 and 1.5 V)
+     - 
+     - 2.1
+     - 2.8
+     - 0.9
+     - 2.9
+   * - Line driver break-before-make (ns)
+     - at least 1
+     - 2.47
+     - 3.98
+     - 4.00
+     - 1.86
+   * - Line driver output skew (ps)
+     - 
+     - 21
+     - 53
+     - 43
+     - 21
+   * - Line driver energy per cycle with 50 fF on each output (fJ)
+     - 
+     - 431
+     - 344
+     - 347
+     - 563
 
 Test mode
 ---------
@@ -204,6 +256,14 @@ unbonded pixel integrates as a bonded one would at the same current. The figure 
 settled state. After TEST_EN rises, an unbonded pixel's amplifier output must climb from its
 idle level, which takes longer than one frame, so the first test frame after entry reads wrong
 and must be discarded.
+
+Start-up
+--------
+
+After power-up the master, the slave and the pixel loops need time to settle, so the frame that
+follows the first RST_N release is not valid. In the column bench, which starts from an operating
+point with every pixel in reset, the first frame read up to 0.64 V away from the second, and the
+second frame is the one measured.
 
 Column waveforms
 ----------------

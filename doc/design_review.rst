@@ -59,15 +59,18 @@ which later work carries it.
      - Half a frame wrong after each mode change
      - TEST_REQ is registered at clock 20, when no window is open. After RST_N the counter
        starts at clock 20 with every pixel in reset.
-     - benches/sequencer_tb.sv checks the TEST_EN window and the first frame (its row is still
-       pending). A column run that switches mode between frames is later work.
+     - benches/sequencer_tb.sv (the sequencer_bench rows) checks that TEST_EN moves only in clocks
+       18 to 31 and that the first frame after reset is whole. A column run that switches mode
+       between frames is later work; the analog entry into test mode takes more than a frame (see
+       the design notes).
    * - R7
      - The master and slave were budgeted at 4 uA each, below what their slewing needs, and
        the drivers and the pedestal recharge through VRST were left out.
      - Costs power margin
      - Re-budgeted: master about 5 uA and slave about 5.5 uA while CW is high, CW shortened to
        clocks 1 to 18, 13.2 uW in all.
-     - power_per_pixel_uw of the column bench at tt; slave_step and master_loop at ss_cold.
+     - power_per_pixel_uw of the column bench at tt (0.60 uW); master_step prints the master's
+       settling and current, slave_wake the slave's current, at every corner.
    * - R8
      - Branch devices of 10 um2 give an offset sigma of 3.6 to 3.8 mV, so one fixed seed of 30
        samples reads over 4 mV with a probability of 18 to 31%.

@@ -1,4 +1,4 @@
-"""Plot of the bus and one pixel's INT over the last frame of the column bench (makes doc/column_tt.png)."""
+"""Plot of the bus and one pixel's INT over the measured frame of the column bench (makes doc/column_tt.png)."""
 
 import sys
 
@@ -12,8 +12,8 @@ from measure.column import frame_window, read_table
 
 def main(table_path, image_path, pixel=1):
     table = read_table(table_path)
-    start, stop = frame_window(table)
-    start -= 2.2e-6
+    _, last = frame_window(table)
+    start, stop = last - 2.4e-6, table["time"][-1]
     keep = [i for i, t in enumerate(table["time"]) if start <= t <= stop]
     time = [(table["time"][i] - start) * 1e6 for i in keep]
 

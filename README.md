@@ -20,25 +20,30 @@ synthesisable SystemVerilog sequencer drives the switches through transistor lin
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), simulated by `signoff run
-signoff/column.toml` at the corners of the locked limits file; the table is the run's
-spec/table.md and is repeated with its conditions in doc/datasheet.rst. Rows not met, and parts not
-built yet, are listed in signoff/pending.
+Every figure below is from the schematic netlists (no block is drawn yet), simulated by the
+whole `signoff run signoff/column.toml` at the four corners of the locked limits file (tt,
+ss_cold, ss_hot, ff_hot). The run leaves its table in build/signoff/column/spec/table.md, and
+doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
+signoff/pending.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
 | Injection efficiency | >= 0.99 | 0.9927 | ff_hot, 300 nA |
-| Linearity | <= 1% of 1 V | see doc/datasheet.rst | |
-| Pixel offset (sigma, 30 samples) | <= 4 mV | 2.39 mV | tt |
+| Linearity | <= 1% of 1 V | 0.26% | ff_hot |
+| Pixel offset (sigma, 30 samples) | <= 4 mV | 3.08 mV | tt |
 | Test mode | <= 2% | 0.89% | ss_cold |
-| Slave settling, 1 V to 1 mV | <= 200 ns | 144.9 ns | ss_cold |
-| Power per pixel | <= 1 uW | 0.576 uW | tt |
+| Slave settling, 1 V to 1 mV | <= 200 ns | 131.9 ns | ss_cold |
+| Power per pixel | <= 1 uW | 0.60 uW | tt |
 | Injection loop phase margin | >= 45 degrees | 58.8 | ff_hot, 100 nA |
-| Master phase margin | >= 60 degrees | 63.8 | ss_cold |
-| Slave phase margin | >= 60 degrees | 82.4 | ff_hot |
-| Column read error, tt | <= 5% of 1 V | 0.71% | tt |
-| Slave wake (stretch) | <= 200 ns | 144.0 ns | ss_cold |
-| Slave standby (stretch) | <= 50 nA | 35.3 nA | ss_hot |
+| Master phase margin | >= 60 degrees | 63.3 | ff_hot |
+| Slave phase margin | >= 60 degrees | 82.0 | tt |
+| Column read error, tt | <= 5% of 1 V | 0.47% | tt |
+| Column read error, every corner | <= 5% of 1 V | 1.82% | ff_hot |
+| Model against transistors | <= 1% of 1 V | not built | |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | Icarus |
+| Sequencer slack and routing | >= 0 ns, 0 | not built | |
+| Slave wake (stretch) | <= 200 ns | 77.5 ns | ff_hot |
+| Slave standby (stretch) | <= 50 nA | 31.1 nA | ss_hot |
 
 ## Set-up and use
 
@@ -53,6 +58,9 @@ list.
 make column     # the column bench at the typical corner, and doc/column_tt.png
 make test       # unit tests of the measurements, then signoff run signoff/column.toml
 ```
+
+`make extra` runs the benches that no row judges (the ITEST regulator's loop, the master's
+phase-B step and the line driver) at every corner. CI does not run it.
 
 ## Layout of the repository
 
