@@ -107,7 +107,9 @@ Column bench run time
 
 The column bench (about 1,000 transistors with its forty line drivers, 16.45 us with the sequencer
 cosimulated in Icarus) took 461 s of analysis at tt, 427 s at ss_cold, 392 s at ss_hot and 463 s
-at ff_hot in the whole run, four benches at a time on eight cores. With the transient step capped
+at ff_hot in the first whole run, four benches at a time on eight cores, and 494, 481, 456 and
+512 s in the last one, with the bias and slave changes below. The whole sign-off run took about
+9 minutes. With the transient step capped
 at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and 0.757% with the
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
@@ -171,3 +173,12 @@ sends the reset lines inverted and their bridge swaps its levels back, so the op
 starts with every pixel in reset, as the sequencer itself holds them from RST_N. The DETs then start
 at 0.2495 V. A chip at power-up still needs that settling time, with RST_N held low, before its
 first frame is good.
+
+Loop probes in the schematics
+-----------------------------
+
+Each feedback loop that a stability bench breaks carries a 0 V source named Vprobe in its
+schematic (the pixel, the master, the slave and the bias block's ITEST regulator), so that Tian's
+method can inject on both sides of a high-impedance break. The source is a short in every other
+bench. It is an ideal element, so the drawn cells will need a layout-side view without it before
+LVS.
