@@ -77,7 +77,13 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 .meas tran efficiency_2 param='1 + ((det2_area - dcom_area) / 10meg + 1p * (det2_end - dcom_end - det2_start + dcom_start)) / (iph * tint)'
 .meas tran efficiency_3 param='1 + ((det3_area - dcom_area) / 10meg + 1p * (det3_end - dcom_end - det3_start + dcom_start)) / (iph * tint)'
 .meas tran efficiency_4 param='1 + ((det4_area - dcom_area) / 10meg + 1p * (det4_end - dcom_end - det4_start + dcom_start)) / (iph * tint)'
-.meas tran efficiency_min param='min(min(efficiency_1, efficiency_2), min(efficiency_3, efficiency_4))'
+.meas tran int1_start find v(xdut.x1.int) at={trst}
+.meas tran int1_end find v(xdut.x1.int) at={trst + tint}
+
+* pixel 1 must integrate about iph x tint on its 0.6 pF (within 30%, which covers the MIM corners),
+* or efficiency_min is printed as 0 so the row fails
+.meas tran integrating param='abs((int1_start - int1_end) * 0.6p / (iph * tint) - 1) < 0.3'
+.meas tran efficiency_min param='integrating ? min(min(efficiency_1, efficiency_2), min(efficiency_3, efficiency_4)) : 0'
 .meas tran det_offset_mv param='1000 * (det1_start - dcom_start)'
 
 .control

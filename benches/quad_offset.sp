@@ -55,11 +55,15 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 
 .meas tran det1_final find v(det1) at=4u
 .meas tran det4_final find v(det4) at=4u
-.meas tran offset_mv param='1000 * (det1_final - det4_final)'
+.meas tran vref_final find v(vref) at=4u
+
+* both loops must hold their DET near VREF, or the offset is printed as 1 V so the row fails
+.meas tran held param='abs(det1_final - vref_final) < 0.02 && abs(det4_final - vref_final) < 0.02'
+.meas tran offset_mv param='held ? 1000 * (det1_final - det4_final) : 1000'
 
 .control
 set num_threads=1
 .endc
-.save v(det1) v(det4)
+.save v(det1) v(det4) v(vref)
 .tran 10n 4u
 .end

@@ -88,7 +88,12 @@ let swap8 = vecmax(time * (abs(v(bus) - read8) gt 1m) * (time gt 6800n) * (time 
 let swap9 = vecmax(time * (abs(v(bus) - read9) gt 1m) * (time gt 7000n) * (time lt 7199n)) - 7000n
 let swap10 = vecmax(time * (abs(v(bus) - read10) gt 1m) * (time gt 7200n) * (time lt 7399n)) - 7200n
 let swap13 = vecmax(time * (abs(v(bus) - read13) gt 1m) * (time gt 7800n) * (time lt 7999n)) - 7800n
-let settle_ns = 1e9 * max(max(max(max(max(max(max(swap1, swap2), swap5), swap8), swap9), swap10), swap13), 0)
+let settled = 1e9 * max(max(max(max(max(max(max(swap1, swap2), swap5), swap8), swap9), swap10), swap13), 0)
+
+* every swap must move the bus by about 1 V, or settle_ns is printed as 1 ms so the row fails
+let step_min_v = min(min(min(abs(read1 - read0), abs(read2 - read1)), min(abs(read5 - read4), abs(read8 - read7))), min(min(abs(read9 - read8), abs(read10 - read9)), abs(read13 - read12)))
+let settle_ns = settled * (step_min_v gt 0.9) + 1e6 * (step_min_v le 0.9)
+print step_min_v
 
 * a read after the other level against a repeated read
 let memory_mv = 1e3 * max(max(abs(read4 - read2), abs(read7 - read5)), max(abs(read12 - read10), abs(read15 - read13)))

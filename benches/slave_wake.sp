@@ -48,7 +48,9 @@ tran 0.1n 2500n 0 0.5n
 meas tran final find v(bus) at=2499n
 meas tran awake avg vslave#branch from=300n to=390n
 meas tran asleep avg vslave#branch from=1000n to=1490n
-let wake_ns = 1e9 * max(vecmax(time * (abs(v(bus) - final) gt 1m) * (time gt 1500n)) - 1500n, 0)
+* the bus must come back to the held 1.2 V, or wake_ns is printed as 1 ms
+let woken = 1e9 * max(vecmax(time * (abs(v(bus) - final) gt 1m) * (time gt 1500n)) - 1500n, 0)
+let wake_ns = woken * (abs(final - 1.2) lt 0.02) + 1e6 * (abs(final - 1.2) ge 0.02)
 let standby_na = 1e9 * abs(asleep)
 let active_ua = 1e6 * abs(awake)
 print final

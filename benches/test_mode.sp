@@ -93,7 +93,9 @@ ctgatewire tgate_t 0 50f
 .meas tran swing_test param='test_start_1 - test_end_1'
 .meas tran error_1 param='100 * abs(swing_test - swing_normal) / swing_normal'
 .meas tran error_4 param='100 * abs((test_start_4 - test_end_4) - (normal_start_4 - normal_end_4)) / (normal_start_4 - normal_end_4)'
-.meas tran error_pct param='max(error_1, error_4)'
+* the bonded pixel must integrate about iph x tint on its 0.6 pF, or error_pct is printed as 100
+.meas tran integrating param='abs(swing_normal * 0.6p / (iph * tint) - 1) < 0.3'
+.meas tran error_pct param='integrating ? max(error_1, error_4) : 100'
 
 .control
 set num_threads=1

@@ -182,3 +182,18 @@ schematic (the pixel, the master, the slave and the bias block's ITEST regulator
 method can inject on both sides of a high-impedance break. The source is a short in every other
 bench. It is an ideal element, so the drawn cells will need a layout-side view without it before
 LVS.
+
+Bench guards and stand-ins
+--------------------------
+
+A bench whose block is dead must not print a passing figure. quad_offset prints 1 V of offset
+unless both DETs sit within 20 mV of VREF, quad_efficiency prints an efficiency of 0 and test_mode
+an error of 100% unless the bonded pixel integrates within 30% of iph x 2 us on 0.6 pF, slave_step
+prints a settling time of 1 ms unless every swap moves the bus by more than 0.9 V, and slave_wake
+prints a wake time of 1 ms unless the bus returns within 20 mV of its held 1.2 V. The guards changed
+no figure of the working circuit at tt.
+
+The quad benches hold COL with VCOL through 100 ohm and 45 fF of wire, where the column has the
+master, and slave_step drives MOUT from a 100 ohm source where the column has the master. Both
+stand-ins act only outside the windows that those benches measure, and the column bench runs every
+block with its real neighbours.
