@@ -18,16 +18,12 @@ vcol vcol_src 0 0.95
 rcol vcol_src col 100
 ccolwire col 0 45f
 
-* bias block with IBIAS in and no test current
-ibias 0 ibias 100n
-ribias ibias 0 100meg
-itest 0 itest 0
-ritest itest 0 100meg
-vten ten_src 0 0
-rten ten_src test_en 1k
-vtenb tenb_src 0 {vdd}
-rtenb tenb_src test_en_b 1k
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate bias
+* tail bias from a PMOS diode like the bias block's, fed by 100 nA; test gates held off
+ibias pbq 0 100n
+ribias pbq 0 100meg
+xpd pbq pbq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vtgate tgate_src 0 0
+rtgate tgate_src tgate 1k
 
 * reset released at trst, transfer closed at trst + tint
 vrstb rstb_src 0 pulse(0 {vdd} {trst} 1n 1n 1 2)

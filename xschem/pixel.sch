@@ -7,13 +7,9 @@ E {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mint L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=INT}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=DET}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=GATE}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=AMP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {standard Vt for low drain sensitivity, so DET holds while INT falls} -160 60 0 0 0.2 0.2 {}
-C {vsource.sym} -300 0 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
-C {lab_pin.sym} -300 -30 0 0 {name=l5 lab=GATE}
-C {lab_pin.sym} -300 30 0 0 {name=l6 lab=AMP}
-T {0 V loop probe} -420 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cint W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=INT}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
@@ -64,9 +60,6 @@ C {lab_pin.sym} 920 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l39 lab=AMP}
 C {lab_pin.sym} 920 400 0 0 {name=l40 lab=VSS}
 T {about 0.3 pF, dominant pole on AMP. Low Vt keeps it in inversion at ss} 860 460 0 0 0.2 0.2 {}
-C {parax_cap.sym} 1200 400 0 0 {name=Cdet gnd=0 value=40f m=1}
-C {lab_pin.sym} 1200 390 0 0 {name=l41 lab=DET}
-T {detector contact, wire estimate} 1160 440 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=DET}

@@ -75,9 +75,6 @@ C {lab_pin.sym} 620 530 0 0 {name=l58 lab=TAIL}
 C {lab_pin.sym} 580 500 0 0 {name=l59 lab=PBQ}
 C {lab_pin.sym} 620 500 0 0 {name=l60 lab=VDD}
 T {bias unit, 100 nA} 560 560 0 0 0.2 0.2 {}
-C {parax_cap.sym} 900 500 0 0 {name=Ccol gnd=0 value=15f m=1}
-C {lab_pin.sym} 900 490 0 0 {name=l61 lab=COL}
-T {COL wire across the quad, estimate} 860 540 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=DET1}
