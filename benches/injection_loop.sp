@@ -1,7 +1,8 @@
-quad injection loops, broken in turn at each pixel probe
-.param vdd=1.8
-.param iph=200n
-.include lib/detector.spice
+quad injection loop ${pixel} broken at the gate of its Mint (deck template of benches/injection_loop.py)
+.include ${header}
+.include ${netlist}
+.include ${lib}/detector.spice
+.include ${lib}/quad_bias.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -11,22 +12,16 @@ vref vref_src 0 0.25
 rref vref_src vref 100
 vdcom dcom_src 0 0.25
 rdcom dcom_src dcom 100
-vrst vrst_src 0 1.5
+vrst vrst_src 0 1.6
 rrst vrst_src vrst 100
-vcol vcol_src 0 0.95
+vcol vcol_src 0 0.9
 rcol vcol_src col 100
 ccolwire col 0 45f
 
-* bias block with IBIAS in and no test current
-ibias 0 ibias 100n
-ribias ibias 0 100meg
-itest 0 itest 0
-ritest itest 0 100meg
-vten ten_src 0 0
-rten ten_src test_en 1k
-vtenb tenb_src 0 {vdd}
-rtenb tenb_src test_en_b 1k
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate bias
+* quad bias as the bias block makes it; test gates held off
+xqbias vdd vss vref pbq vcl quad_bias
+vtgate tgate_src 0 0
+rtgate tgate_src tgate 1k
 
 * pixels held in reset, transfer gates open
 vrstb rstb_src 0 0
@@ -45,56 +40,27 @@ rtxb2 txb_src tx_b2 1k
 rtxb3 txb_src tx_b3 1k
 rtxb4 txb_src tx_b4 1k
 
-xdet1 det1 dcom detector iph={iph}
-xdet2 det2 dcom detector iph={iph}
-xdet3 det3 dcom detector iph={iph}
-xdet4 det4 dcom detector iph={iph}
+xdet1 det1 dcom detector iph=${iph}
+xdet2 det2 dcom detector iph=${iph}
+xdet3 det3 dcom detector iph=${iph}
+xdet4 det4 dcom detector iph=${iph}
 
-xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
-+ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq quad
+xdut ${ports} quad
 
-* current injection at each amplifier output
-iinj1 0 xdut.x1.amp dc 0 ac 0
-iinj2 0 xdut.x2.amp dc 0 ac 0
-iinj3 0 xdut.x3.amp dc 0 ac 0
-iinj4 0 xdut.x4.amp dc 0 ac 0
+* current injection at the amplifier output
+iinj 0 xdut.${amp} dc 0 ac 0
 
 .control
 set num_threads=1
 
-* two runs for each loop, ac1 to ac8
-alter @v.xdut.x1.vprobe[acmag] = 1
+alter @v.xdut.${source}[acmag] = 1
 ac dec 20 10 1g
-alter @v.xdut.x1.vprobe[acmag] = 0
-alter @iinj1[acmag] = 1
-ac dec 20 10 1g
-alter @iinj1[acmag] = 0
-
-alter @v.xdut.x2.vprobe[acmag] = 1
-ac dec 20 10 1g
-alter @v.xdut.x2.vprobe[acmag] = 0
-alter @iinj2[acmag] = 1
-ac dec 20 10 1g
-alter @iinj2[acmag] = 0
-
-alter @v.xdut.x3.vprobe[acmag] = 1
-ac dec 20 10 1g
-alter @v.xdut.x3.vprobe[acmag] = 0
-alter @iinj3[acmag] = 1
-ac dec 20 10 1g
-alter @iinj3[acmag] = 0
-
-alter @v.xdut.x4.vprobe[acmag] = 1
-ac dec 20 10 1g
-alter @v.xdut.x4.vprobe[acmag] = 0
-alter @iinj4[acmag] = 1
+alter @v.xdut.${source}[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 20 10 1g
 
 set wr_singlescale
 set wr_vecnames
-wrdata tian_1.dat ac1.v(xdut.x1.amp) ac2.i(v.xdut.x1.vprobe)
-wrdata tian_2.dat ac3.v(xdut.x2.amp) ac4.i(v.xdut.x2.vprobe)
-wrdata tian_3.dat ac5.v(xdut.x3.amp) ac6.i(v.xdut.x3.vprobe)
-wrdata tian_4.dat ac7.v(xdut.x4.amp) ac8.i(v.xdut.x4.vprobe)
+wrdata tian_${pixel}.dat ac1.v(xdut.${amp}) ac2.i(v.xdut.${source})
 .endc
 .end

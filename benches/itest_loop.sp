@@ -22,7 +22,7 @@ rten ten_src test_en 1k
 vtenb tenb_src 0 0
 rtenb tenb_src test_en_b 1k
 
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate bias
+xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate vcl bias
 
 * sixteen pixel test devices and the column wire on TGATE
 xtest det tgate vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16

@@ -1,9 +1,10 @@
 master loop gain in phase A and phase B
 
 .param vdd=1.8
+.param vcol=0.9
 
 vdd vdd 0 {vdd}
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src vcol 100
 
 * bias unit

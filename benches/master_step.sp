@@ -1,11 +1,16 @@
-master settling in phase B, pixel at 0.5 and 1.5 V, hold on the output
+master settling in phase B, pixels at the ends of the range, hold on the output
 
 .param vdd=1.8
+.param vcol=0.9
+* pixel levels before the transfer: 300 nA with low MIM and the detector's draw during TX, and dark
+.param int_top=0.42 int_dark=1.6
+.csparam int_top={int_top}
+.csparam int_dark={int_dark}
 
 vsupply vdd 0 {vdd}
 vmaster_low vdd_low 0 {vdd}
 vmaster_high vdd_high 0 {vdd}
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src vcol 100
 
 * bias unit
@@ -14,13 +19,13 @@ rbias vdd nb 100meg
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pixel and hold levels before the transfer, the hold at the opposite read
-vint_low int_low_src 0 0.5
+vint_low int_low_src 0 {int_top}
 rint_low int_low_src int_low_in 100
-vint_high int_high_src 0 1.5
+vint_high int_high_src 0 {int_dark}
 rint_high int_high_src int_high_in 100
-vold_low old_low_src 0 0.40
+vold_low old_low_src 0 {2 * vcol - int_dark}
 rold_low old_low_src old_low_in 100
-vold_high old_high_src 0 1.40
+vold_high old_high_src 0 {2 * vcol - int_top}
 rold_high old_high_src old_high_in 100
 
 * phase A to 100 ns, then phase B to 400 ns; every switch closes 2 ns after its partner opens
@@ -41,7 +46,7 @@ ron on_src on 1k
 voff off_src 0 0
 roff off_src off 1k
 
-* pixel 0.5 V, output to about 1.40 V
+* top pixel, output to the top of the range
 xlow vdd_low 0 col_low vcol mout_low mrst mrstb on off nb master
 ccol_low col_low 0 60f
 xpre_low_n int_low pre int_low_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +62,7 @@ xhold_low bot_low top_low sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
 xbot_low_n bot_low on vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbot_low_p vcol off bot_low vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pixel 1.5 V, output to about 0.40 V
+* dark pixel, output to the bottom of the range
 xhigh vdd_high 0 col_high vcol mout_high mrst mrstb on off nb master
 ccol_high col_high 0 60f
 xpre_high_n int_high pre int_high_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,8 +106,8 @@ print active_ua
 meas tran vcol_end find v(vcol) at=399n
 meas tran int_low_start find v(int_low) at=99n
 meas tran int_high_start find v(int_high) at=99n
-let final_low_mv = 1e3 * (final_low - (2 * vcol_end - 0.5))
-let final_high_mv = 1e3 * (final_high - (2 * vcol_end - 1.5))
+let final_low_mv = 1e3 * (final_low - (2 * vcol_end - int_top))
+let final_high_mv = 1e3 * (final_high - (2 * vcol_end - int_dark))
 let master_final_mv = max(abs(final_low_mv), abs(final_high_mv))
 let pixel_low_mv = 1e3 * (final_low - (2 * vcol_end - int_low_start))
 let pixel_high_mv = 1e3 * (final_high - (2 * vcol_end - int_high_start))

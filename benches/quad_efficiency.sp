@@ -1,8 +1,11 @@
 quad injection efficiency over one 2 us window
 .param vdd=1.8
+.param vcol=0.9
+.param vrst=1.6
 .param iph=200n
 .param trst=3u tint=2u ttx=100n
 .include lib/detector.spice
+.include lib/quad_bias.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -12,16 +15,14 @@ vref vref_src 0 0.25
 rref vref_src vref 100
 vdcom dcom_src 0 0.25
 rdcom dcom_src dcom 100
-vrst vrst_src 0 1.5
+vrst vrst_src 0 {vrst}
 rrst vrst_src vrst 100
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src col 100
 ccolwire col 0 45f
 
-* tail bias from a PMOS diode like the bias block's, fed by 100 nA; test gates held off
-ibias pbq 0 100n
-ribias pbq 0 100meg
-xpd pbq pbq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* quad bias as the bias block makes it; test gates held off
+xqbias vdd vss vref pbq vcl quad_bias
 vtgate tgate_src 0 0
 rtgate tgate_src tgate 1k
 
@@ -48,7 +49,7 @@ xdet3 det3 dcom detector iph={iph}
 xdet4 det4 dcom detector iph={iph}
 
 xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
-+ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq quad
++ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq vcl quad
 
 * detector charge over the window
 * the pixel supplies iph plus whatever flows from DET into the shunt R and C, so a DET that

@@ -1,7 +1,10 @@
 quad detector-bias offset between pixels under mismatch
 .param vdd=1.8
+.param vcol=0.9
+.param vrst=1.6
 .param iph=200n
 .include lib/detector.spice
+.include lib/quad_bias.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -11,22 +14,16 @@ vref vref_src 0 0.25
 rref vref_src vref 100
 vdcom dcom_src 0 0.25
 rdcom dcom_src dcom 100
-vrst vrst_src 0 1.5
+vrst vrst_src 0 {vrst}
 rrst vrst_src vrst 100
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src col 100
 ccolwire col 0 45f
 
-* bias block with IBIAS in and no test current
-ibias 0 ibias 100n
-ribias ibias 0 100meg
-itest 0 itest 0
-ritest itest 0 100meg
-vten ten_src 0 0
-rten ten_src test_en 1k
-vtenb tenb_src 0 {vdd}
-rtenb tenb_src test_en_b 1k
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate bias
+* quad bias as the bias block makes it; test gates held off
+xqbias vdd vss vref pbq vcl quad_bias
+vtgate tgate_src 0 0
+rtgate tgate_src tgate 1k
 
 * pixels held in reset, transfer gates open
 vrstb rstb_src 0 0
@@ -51,7 +48,7 @@ xdet3 det3 dcom detector iph={iph}
 xdet4 det4 dcom detector iph={iph}
 
 xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
-+ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq quad
++ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq vcl quad
 
 .meas tran det1_final find v(det1) at=4u
 .meas tran det4_final find v(det4) at=4u

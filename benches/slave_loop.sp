@@ -1,11 +1,12 @@
 slave loop gain with hold 0 selected and the bus connected
 
 .param vdd=1.8
+.param vcol=0.9
 
 vdd vdd 0 {vdd}
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src vcol 100
-vmout mout_src 0 0.95
+vmout mout_src 0 {vcol}
 rmout mout_src mout 100
 
 * bias unit

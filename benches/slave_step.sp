@@ -1,9 +1,13 @@
-slave settling and memory after wake, holds at 0.40 and 1.40 V read in turn
+slave settling and memory after wake, holds 1 V apart at the top of the range read in turn
 
 .param vdd=1.8
+.param vcol=0.9
+.param vhigh=1.38 vlow={vhigh - 1}
+.csparam vhigh={vhigh}
+.csparam vlow={vlow}
 
 vdd vdd 0 {vdd}
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src vcol 100
 
 * bias unit
@@ -24,18 +28,18 @@ rcs cs_src cs 1k
 rcsb csb_src csb 1k
 
 * master output, reset level in phase A and the next read's level in phase B until its track gate opens
-vmout mout_src 0 pwl(0n 0.95 5100n 0.95 5101n 0.40 5202n 0.40 5203n 0.95 5300n 0.95 5301n 1.40
-+ 5402n 1.40 5403n 0.95 5500n 0.95 5501n 0.40 5602n 0.40 5603n 0.95 5700n 0.95 5701n 0.40 5802n 0.40
-+ 5803n 0.95 5900n 0.95 5901n 0.40 6002n 0.40 6003n 0.95 6100n 0.95 6101n 1.40 6202n 1.40 6203n 0.95
-+ 6300n 0.95 6301n 1.40 6402n 1.40 6403n 0.95 6500n 0.95 6501n 1.40 6602n 1.40 6603n 0.95 6700n 0.95
-+ 6701n 0.40 6802n 0.40 6803n 0.95 6900n 0.95 6901n 1.40 7002n 1.40 7003n 0.95 7100n 0.95 7101n 0.40
-+ 7202n 0.40 7203n 0.95 7300n 0.95 7301n 0.40 7402n 0.40 7403n 0.95 7500n 0.95 7501n 0.40 7602n 0.40
-+ 7603n 0.95 7700n 0.95 7701n 1.40 7802n 1.40 7803n 0.95 7900n 0.95 7901n 1.40 8002n 1.40 8003n 0.95
-+ 8100n 0.95 8101n 1.40 8202n 1.40 8203n 0.95)
+vmout mout_src 0 pwl(0n {vcol} 5100n {vcol} 5101n {vlow} 5202n {vlow} 5203n {vcol} 5300n {vcol} 5301n {vhigh}
++ 5402n {vhigh} 5403n {vcol} 5500n {vcol} 5501n {vlow} 5602n {vlow} 5603n {vcol} 5700n {vcol} 5701n {vlow} 5802n {vlow}
++ 5803n {vcol} 5900n {vcol} 5901n {vlow} 6002n {vlow} 6003n {vcol} 6100n {vcol} 6101n {vhigh} 6202n {vhigh} 6203n {vcol}
++ 6300n {vcol} 6301n {vhigh} 6402n {vhigh} 6403n {vcol} 6500n {vcol} 6501n {vhigh} 6602n {vhigh} 6603n {vcol} 6700n {vcol}
++ 6701n {vlow} 6802n {vlow} 6803n {vcol} 6900n {vcol} 6901n {vhigh} 7002n {vhigh} 7003n {vcol} 7100n {vcol} 7101n {vlow}
++ 7202n {vlow} 7203n {vcol} 7300n {vcol} 7301n {vlow} 7402n {vlow} 7403n {vcol} 7500n {vcol} 7501n {vlow} 7602n {vlow}
++ 7603n {vcol} 7700n {vcol} 7701n {vhigh} 7802n {vhigh} 7803n {vcol} 7900n {vcol} 7901n {vhigh} 8002n {vhigh} 8003n {vcol}
++ 8100n {vcol} 8101n {vhigh} 8202n {vhigh} 8203n {vcol})
 rmout mout_src mout 100
 
 * read k tracks in phase B of clock 2 + k and is selected in clock 3 + k, k = 0 to 15
-* levels 0.40 1.40 0.40 0.40 0.40 1.40 1.40 1.40, twice
+* levels low high low low low high high high, twice
 * every switch closes 2 ns after its partner opens
 vtrack0 track0_src 0 pulse(0 {vdd} 5102n 1n 1n 97n 400n)
 vtrackb0 trackb0_src 0 pulse({vdd} 0 5102n 1n 1n 97n 400n)
@@ -101,17 +105,17 @@ print settle_ns
 print memory_mv
 
 * worst read against its held level, from the reads after the first
-let low_max = 1e3 * (max(max(max(max(max(max(read2, read3), read4), read8), read10), read11), read12) - 0.40)
-let low_min = 1e3 * (min(min(min(min(min(min(read2, read3), read4), read8), read10), read11), read12) - 0.40)
+let low_max = 1e3 * (max(max(max(max(max(max(read2, read3), read4), read8), read10), read11), read12) - vlow)
+let low_min = 1e3 * (min(min(min(min(min(min(read2, read3), read4), read8), read10), read11), read12) - vlow)
 let read_low_mv = low_max * (abs(low_max) ge abs(low_min)) + low_min * (abs(low_max) lt abs(low_min))
-let high_max = 1e3 * (max(max(max(max(max(max(read5, read6), read7), read9), read13), read14), read15) - 1.40)
-let high_min = 1e3 * (min(min(min(min(min(min(read5, read6), read7), read9), read13), read14), read15) - 1.40)
+let high_max = 1e3 * (max(max(max(max(max(max(read5, read6), read7), read9), read13), read14), read15) - vhigh)
+let high_min = 1e3 * (min(min(min(min(min(min(read5, read6), read7), read9), read13), read14), read15) - vhigh)
 let read_high_mv = high_max * (abs(high_max) ge abs(high_min)) + high_min * (abs(high_max) lt abs(high_min))
 let slave_read_mv = max(abs(read_low_mv), abs(read_high_mv))
-let early_low_mv = 1e3 * (read2 - 0.40)
-let late_low_mv = 1e3 * (read12 - 0.40)
-let early_high_mv = 1e3 * (read5 - 1.40)
-let late_high_mv = 1e3 * (read15 - 1.40)
+let early_low_mv = 1e3 * (read2 - vlow)
+let late_low_mv = 1e3 * (read12 - vlow)
+let early_high_mv = 1e3 * (read5 - vhigh)
+let late_high_mv = 1e3 * (read15 - vhigh)
 print early_low_mv late_low_mv early_high_mv late_high_mv
 print read_low_mv read_high_mv
 print slave_read_mv

@@ -1,10 +1,11 @@
 slave wake-up from sleep, hold 0 read before and after
 
 .param vdd=1.8
+.param vcol=0.9
 
 vsupply vdd 0 {vdd}
 vslave vdd_slave 0 {vdd}
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src vcol 100
 vmout mout_src 0 1.2
 rmout mout_src mout 100

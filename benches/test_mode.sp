@@ -1,5 +1,7 @@
 quad test mode against normal mode at 200 nA
 .param vdd=1.8
+.param vcol=0.9
+.param vrst=1.6
 .param iph=200n
 .param trst=3u tint=2u ttx=100n
 .include lib/detector.spice
@@ -12,9 +14,9 @@ vref vref_src 0 0.25
 rref vref_src vref 100
 vdcom dcom_src 0 0.25
 rdcom dcom_src dcom 100
-vrst vrst_src 0 1.5
+vrst vrst_src 0 {vrst}
 rrst vrst_src vrst 100
-vcol vcol_src 0 0.95
+vcol vcol_src 0 {vcol}
 rcol vcol_src col 100
 ccolwire col 0 45f
 
@@ -27,7 +29,7 @@ vten_n ten_n_src 0 0
 rten_n ten_n_src test_en_n 1k
 vtenb_n tenb_n_src 0 {vdd}
 rtenb_n tenb_n_src test_en_b_n 1k
-xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n nb_n tgate_n bias
+xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n nb_n tgate_n vcl_n bias
 
 * test mode: no detectors, ITEST mirrored into every pixel
 ibias_t 0 ibias_t 100n
@@ -38,7 +40,7 @@ vten_t ten_t_src 0 {vdd}
 rten_t ten_t_src test_en_t 1k
 vtenb_t tenb_t_src 0 0
 rtenb_t tenb_t_src test_en_b_t 1k
-xbias_t vdd vss ibias_t itest_t vref test_en_t test_en_b_t pbq_t nb_t tgate_t bias
+xbias_t vdd vss ibias_t itest_t vref test_en_t test_en_b_t pbq_t nb_t tgate_t vcl_t bias
 
 * reset released at trst, transfer closed at trst + tint, both quads
 vrstb rstb_src 0 pulse(0 {vdd} {trst} 1n 1n 1 2)
@@ -63,9 +65,9 @@ xdet3 det3_n dcom detector iph={iph}
 xdet4 det4_n dcom detector iph={iph}
 
 xnormal vdd vss det1_n det2_n det3_n det4_n col vrst vref tgate_n rst_b1 rst_b2 rst_b3 rst_b4
-+ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_n quad
++ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_n vcl_n quad
 xtest vdd vss det1_t det2_t det3_t det4_t col vrst vref tgate_t rst_b1 rst_b2 rst_b3 rst_b4
-+ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_t quad
++ tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 pbq_t vcl_t quad
 
 * the other three quads of the column load TGATE, held in reset
 vhold hold_src 0 0
@@ -73,11 +75,11 @@ rhold hold_src hold 1k
 vholdb holdb_src 0 {vdd}
 rholdb holdb_src hold_b 1k
 xload1 vdd vss l1_1 l1_2 l1_3 l1_4 col vrst vref tgate_t hold hold hold hold
-+ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t vcl_t quad
 xload2 vdd vss l2_1 l2_2 l2_3 l2_4 col vrst vref tgate_t hold hold hold hold
-+ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t vcl_t quad
 xload3 vdd vss l3_1 l3_2 l3_3 l3_4 col vrst vref tgate_t hold hold hold hold
-+ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t quad
++ hold hold hold hold hold_b hold_b hold_b hold_b pbq_t vcl_t quad
 ctgatewire tgate_t 0 50f
 
 * INT swing over the window

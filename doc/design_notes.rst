@@ -183,6 +183,13 @@ method can inject on both sides of a high-impedance break. The source is a short
 bench. It is an ideal element, so the drawn cells will need a layout-side view without it before
 LVS.
 
+The pixel has lost its probe because the quad is to be drawn. The injection_loop bench
+(benches/injection_loop.py) breaks each loop in its own copy of the quad's netlist, written by
+measure/split.py, which finds every NMOS finger with its gate on xN_AMP and its diffusions on DETN
+and xN_INT, moves those gates onto a new net xN_LOOP, and joins that net to xN_AMP through a 0 V
+source Vloop (+ on xN_LOOP). A schematic quad is first flattened with the extraction's names
+(x1/AMP becomes x1_AMP), so the same bench runs unchanged on the extracted layout.
+
 Bench guards and stand-ins
 --------------------------
 

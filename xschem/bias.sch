@@ -108,6 +108,23 @@ C {lab_pin.sym} 920 370 0 0 {name=l55 lab=TGATE}
 C {lab_pin.sym} 920 430 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l57 lab=TEST_EN_B}
 C {lab_pin.sym} 920 400 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mpc L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 1820 30 0 0 {name=l81 lab=VCL}
+C {lab_pin.sym} 1780 0 0 0 {name=l82 lab=PD}
+C {lab_pin.sym} 1820 0 0 0 {name=l83 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mcr L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l84 lab=VCL}
+C {lab_pin.sym} 2120 30 0 0 {name=l85 lab=VREF}
+C {lab_pin.sym} 2080 0 0 0 {name=l86 lab=VCL}
+C {lab_pin.sym} 2120 0 0 0 {name=l87 lab=VSS}
+T {replica of the pixel overflow devices, 100 nA with its source on VREF: an overflow device takes 1.5 uA with INT about 30 mV above DET} 2060 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 400 0 0 {name=Mccl L=6.5 W=6.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 2120 430 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 2080 400 0 0 {name=l90 lab=VCL}
+C {lab_pin.sym} 2120 400 0 0 {name=l91 lab=VSS}
+T {decoupling, about 0.35 pF on VCL} 2060 460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=IBIAS}
@@ -118,3 +135,4 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=TEST_EN_B}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=PBQ}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=NB}
 C {opin.sym} -400 -420 0 0 {name=p9 lab=TGATE}
+C {opin.sym} -400 -400 0 0 {name=p11 lab=VCL}

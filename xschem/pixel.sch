@@ -10,6 +10,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=DET}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=AMP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {standard Vt for low drain sensitivity, so DET holds while INT falls} -160 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mcl L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} -280 30 0 0 {name=l81 lab=INT}
+C {lab_pin.sym} -320 0 0 0 {name=l82 lab=VCL}
+C {lab_pin.sym} -280 0 0 0 {name=l83 lab=VSS}
+T {overflow from VDD into INT, takes over when INT nears DET, so the loop keeps DET} -460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cint W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=INT}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}
@@ -71,3 +77,4 @@ C {ipin.sym} -400 -460 0 0 {name=p8 lab=TX}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=TX_B}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=TAIL}
 C {ipin.sym} -400 -400 0 0 {name=p11 lab=NREF}
+C {ipin.sym} -400 -380 0 0 {name=p12 lab=VCL}

@@ -44,5 +44,8 @@ T {TAIL} -135 94 0 0 0.2 0.2 {}
 B 5 -162.5 137.5 -157.5 142.5 {name=NREF dir=in}
 L 4 -160 140 -140 140 {}
 T {NREF} -135 134 0 0 0.2 0.2 {}
+B 5 157.5 97.5 162.5 102.5 {name=VCL dir=in}
+L 4 140 100 160 100 {}
+T {VCL} 135 94 0 1 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
 T {@name} -50 -10 0 0 0.2 0.2 {}
