@@ -1,6 +1,6 @@
-"""Command bench injection_loop: each of the quad's four loops broken in its own copy of
-$SIGNOFF_NETLIST by measure/split.py, run through benches/injection_loop.sp in $SIGNOFF_DIR,
-and measured by measure/loop.py.
+"""Command bench injection_loop: each of the quad's four injection loops, and the loop that holds
+its tail, broken in its own copy of $SIGNOFF_NETLIST by measure/split.py, run through
+benches/injection_loop.sp in $SIGNOFF_DIR, and measured by measure/loop.py.
 """
 
 import os
@@ -69,7 +69,7 @@ def simulate(folder, deck, log):
 
 
 def break_loop(pixel, text, template, folder, header, iph):
-    copy, done = split.split(text, pixel)
+    copy, done = split.split_tail(text) if pixel == "tail" else split.split(text, pixel)
     ports = [port.lower() for port in done["ports"]]
     extra = [port for port in done["ports"] if port.lower() not in BENCH_NETS]
     missing = sorted(BENCH_NETS - set(ports))
@@ -103,12 +103,13 @@ def main():
         existing(os.path.join(LIB, "detector.spice"))
         existing(os.path.join(LIB, "quad_bias.spice"))
         template = string.Template(read(TEMPLATE))
-        for pixel in PIXELS:
+        for pixel in PIXELS + ("tail",):
             break_loop(pixel, text, template, folder, header, iph)
     except (BenchError, split.SplitError, OSError, KeyError, ValueError) as error:
         print(f"error: injection_loop: {error}", file=sys.stderr)
         return 1
-    return loop.main(["pm_min_deg"] + [f"tian_{pixel}.dat" for pixel in PIXELS])
+    failed = loop.main(["pm_min_deg"] + [f"tian_{pixel}.dat" for pixel in PIXELS])
+    return failed or loop.main(["tail_pm_deg", "tian_tail.dat"])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-quad injection loop ${pixel} broken at the gate of its Mint (deck template of benches/injection_loop.py)
+quad loop ${pixel} broken for Tian's method (deck template of benches/injection_loop.py)
 .include ${header}
 .include ${netlist}
 .include ${lib}/detector.spice

@@ -25,7 +25,7 @@ rtenb tenb_src test_en_b 1k
 xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate vcl bias
 
 * sixteen pixel test devices and the column wire on TGATE
-xtest det tgate vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+xtest det tgate vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 ctgatewire tgate 0 50f
 
 iinj 0 xbias.tamp dc 0 ac 0

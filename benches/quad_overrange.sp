@@ -98,6 +98,7 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 * neighbours' efficiency is printed as 0 so the row fails
 .meas tran integrating param='abs((int3_start - int3_end) * 0.6p / (iph3 * tint) - 1) < 0.3'
 .meas tran neighbour_efficiency_min param='integrating ? min(efficiency_1, min(efficiency_3, efficiency_4)) : 0'
+.meas tran neighbour_efficiency_max param='max(efficiency_1, max(efficiency_3, efficiency_4))'
 
 .control
 set num_threads=1

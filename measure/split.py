@@ -196,6 +196,7 @@ def find_subckts(cards):
     found = {}
     globals_ = set(GROUNDS)
     nmos_models = set()
+    pmos_models = set()
     open_ = None
     depth = 0
     for position, card in enumerate(cards):
@@ -225,9 +226,11 @@ def find_subckts(cards):
         elif keyword == ".model" and len(card.tokens) >= 3:
             if card.tokens[2].lower().startswith("nmos"):
                 nmos_models.add(card.tokens[1].lower())
+            elif card.tokens[2].lower().startswith("pmos"):
+                pmos_models.add(card.tokens[1].lower())
     if depth:
         raise SplitError(f".subckt {open_[0]} (line {cards[open_[1]].line}) has no .ends")
-    return found, globals_, nmos_models
+    return found, globals_, nmos_models, pmos_models
 
 
 # elements
@@ -294,7 +297,7 @@ class Netlist:
     def __init__(self, text):
         self.lines = text.splitlines()
         self.cards = read_cards(self.lines)
-        self.subckts, self.globals, self.nmos_models = find_subckts(self.cards)
+        self.subckts, self.globals, self.nmos_models, self.pmos_models = find_subckts(self.cards)
         self.inner_nets = set()
 
     def master(self, tokens, line):
@@ -381,8 +384,8 @@ class Netlist:
 
 # the break
 
-def transistor(element, netlist):
-    """(drain, gate, source, body, model) of an NMOS, else None."""
+def transistor(element, netlist, polarity="n"):
+    """(drain, gate, source, body, model) of an NMOS (polarity n) or a PMOS (p), else None."""
     tokens = element.tokens
     kind = tokens[0][0].lower()
     if kind == "m":
@@ -396,7 +399,9 @@ def transistor(element, netlist):
     else:
         return None
     lower = model.lower()
-    if "nfet" in lower or "nmos" in lower or lower in netlist.nmos_models:
+    is_nmos = "nfet" in lower or "nmos" in lower or lower in netlist.nmos_models
+    is_pmos = "pfet" in lower or "pmos" in lower or lower in netlist.pmos_models
+    if (polarity == "n" and is_nmos) or (polarity == "p" and is_pmos):
         return (*nodes, model)
     return None
 
@@ -460,6 +465,63 @@ def split(text, pixel, cell="quad", source="Vloop"):
         "plus": loop_net,
         "minus": spelling[amp],
         "devices": [element.name for element, _, _ in candidates],
+    }
+
+
+def split_tail(text, cell="quad", source="Vtail"):
+    """The copy of text with the tail regulator's loop broken at the drain of the reference input."""
+    if not re.fullmatch(r"[vV]\w*", source):
+        raise SplitError(f"source name {source} must start with V")
+    netlist = Netlist(text)
+    quad = netlist.subckts.get(cell.lower())
+    if quad is None:
+        raise SplitError(f"no .subckt {cell} in the netlist")
+    elements, names = netlist.flat(quad)
+    if source.lower() in names:
+        raise SplitError(f".subckt {quad.name} already holds an element named {source}")
+    spelling = {}
+    for element in elements:
+        for node in element.nets():
+            spelling.setdefault(node.lower(), node)
+    missing = [name for name in ("VREF", "TAIL") if name.lower() not in spelling]
+    if missing:
+        raise SplitError(f"no net {' or '.join(missing)} in .subckt {quad.name}")
+
+    # the reference input, in one or more fingers: gate on VREF, one diffusion on TAIL
+    candidates = []
+    for element in elements:
+        found = transistor(element, netlist, "p")
+        if found is None:
+            continue
+        drain, gate, source_node, body, model = found
+        if gate.lower() != "vref" or "tail" not in (drain.lower(), source_node.lower()):
+            continue
+        position = 1 if source_node.lower() == "tail" else 3
+        candidates.append((element, element.tokens[position].lower(), position, body.lower(), model.lower()))
+    if not candidates:
+        raise SplitError(f"the reference input of .subckt {quad.name} not found: no PMOS with its gate on "
+                         f"{spelling['vref']} and a diffusion on {spelling['tail']}")
+    if len({(output, body, model) for _, output, _, body, model in candidates}) > 1:
+        listed = ", ".join(f"{element.name} (output {output}, body {body}, {model})"
+                           for element, output, _, body, model in candidates)
+        raise SplitError(f"more than one candidate for the reference input and they are not parallel: {listed}")
+
+    output = candidates[0][1]
+    break_net = f"{spelling[output]}_BREAK"
+    if break_net.lower() in spelling:
+        raise SplitError(f"net {break_net} already exists in .subckt {quad.name}")
+    for element, _, position, _, _ in candidates:
+        element.tokens[position] = break_net
+        element.card = None
+    probe = f"{source} {spelling[output]} {break_net} dc 0 ac 0"
+
+    return assemble(netlist, quad, elements, probe), {
+        "cell": quad.name,
+        "ports": list(quad.ports),
+        "source": source,
+        "plus": spelling[output],
+        "minus": break_net,
+        "devices": [element.name for element, _, _, _, _ in candidates],
     }
 
 

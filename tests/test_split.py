@@ -180,3 +180,37 @@ def test_command(tmp_path):
         assert done.returncode == 1
         assert done.stderr.startswith("error: ")
         assert not copy.exists()
+
+
+def test_tail_split_hierarchical():
+    copy, done = split.split_tail(case("split_hierarchical.spice"))
+
+    assert card(copy, "Vtail") == ["Vtail", "NREF", "NREF_BREAK", "dc", "0", "ac", "0"]
+    assert card(copy, "XMref")[1:5] == ["NREF_BREAK", "VREF", "TAIL", "TAIL"]
+    assert (done["plus"], done["minus"]) == ("NREF", "NREF_BREAK")
+
+
+def test_tail_split_breaks_every_finger():
+    copy, done = split.split_tail(case("split_tail_flat.spice"))
+
+    assert card(copy, "Vtail") == ["Vtail", "X", "X_BREAK", "dc", "0", "ac", "0"]
+    assert card(copy, "X1")[1:5] == ["X_BREAK", "VREF", "TAIL", "TAIL"]
+    assert card(copy, "X2")[1:5] == ["TAIL", "VREF", "X_BREAK", "TAIL"]
+    assert sorted(done["devices"]) == ["X1", "X2"]
+
+    # the pixel input, the shunt and the wiring keep their nets
+    assert card(copy, "X0")[1:5] == ["x1_AMP", "DET1", "TAIL", "TAIL"]
+    assert card(copy, "X3")[1:5] == ["TAIL", "X", "VSS", "VSS"]
+    assert card(copy, "C0")[1:3] == ["X", "TAIL"]
+
+
+def test_tail_split_without_reference_input_fails():
+    text = case("split_tail_flat.spice").replace(" VREF TAIL TAIL", " PBQ TAIL TAIL").replace(" VREF x TAIL", " PBQ x TAIL")
+    with pytest.raises(split.SplitError, match="reference input"):
+        split.split_tail(text)
+
+
+def test_tail_split_with_fingers_on_different_outputs_fails():
+    text = case("split_tail_flat.spice").replace("X2 TAIL VREF x TAIL", "X2 TAIL VREF Y TAIL")
+    with pytest.raises(split.SplitError, match="not parallel"):
+        split.split_tail(text)

@@ -53,7 +53,7 @@ C {lab_pin.sym} 620 830 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NB}
 C {lab_pin.sym} 620 800 0 0 {name=l74 lab=VSS}
 T {decoupling, about 0.6 pF on IBIAS and NB and 1 pF on PBQ} -40 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 1230 0 0 {name=l22 lab=TTAIL}
 C {lab_pin.sym} -20 1200 0 0 {name=l23 lab=PBQ}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 620 1630 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 580 1600 0 0 {name=l39 lab=TD1}
 C {lab_pin.sym} 620 1600 0 0 {name=l40 lab=VSS}
 T {holds ITEST at VREF. Long narrow input for low gm, which sets the phase margin} -40 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtd L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtd L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l41 lab=ITEST}
 C {lab_pin.sym} 20 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l43 lab=TOUT}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VSS}
 T {same as the pixel test NMOS, drain held at VREF like DET} -40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l45 lab=TOUT}
 C {lab_pin.sym} 900 1230 0 0 {name=l46 lab=ITEST}
 T {Miller capacitor across Mtd, so the TGATE line is not the dominant pole} 860 1260 0 0 0.2 0.2 {}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l80 lab=VDD}
 C {lab_pin.sym} 1820 30 0 0 {name=l81 lab=VCL}
 C {lab_pin.sym} 1780 0 0 0 {name=l82 lab=PD}
 C {lab_pin.sym} 1820 0 0 0 {name=l83 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mcr L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mcr L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l84 lab=VCL}
 C {lab_pin.sym} 2120 30 0 0 {name=l85 lab=VREF}
 C {lab_pin.sym} 2080 0 0 0 {name=l86 lab=VCL}

@@ -79,7 +79,7 @@ C {lab_pin.sym} 320 1330 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 280 1300 0 0 {name=l114 lab=X}
 C {lab_pin.sym} 320 1300 0 0 {name=l115 lab=VSS}
 T {holds TAIL: takes the tail current that the branches leave, so a branch that draws more takes it from here} 260 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mtail L=4 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mtail L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} 620 530 0 0 {name=l117 lab=TAIL}
 C {lab_pin.sym} 580 500 0 0 {name=l118 lab=PBQ}

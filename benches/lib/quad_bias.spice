@@ -6,5 +6,5 @@ rpbq PBQ VSS 100meg
 xpd PBQ PBQ VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ivcl VDD VCL 100n
 rvcl VDD VCL 100meg
-xcr VCL VCL VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcr VCL VCL VREF VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
