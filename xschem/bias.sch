@@ -54,6 +54,7 @@ C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NB}
 C {lab_pin.sym} 620 800 0 0 {name=l74 lab=VSS}
 T {decoupling, about 0.6 pF on IBIAS and NB and 1 pF on PBQ} -40 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {three bias units, so the regulator slews the TGATE line in a few microseconds} -40 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 1230 0 0 {name=l22 lab=TTAIL}
 C {lab_pin.sym} -20 1200 0 0 {name=l23 lab=PBQ}
@@ -85,10 +86,10 @@ C {lab_pin.sym} 20 430 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l43 lab=TOUT}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=VSS}
 T {same as the pixel test NMOS, drain held at VREF like DET} -40 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=Cc W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l45 lab=TOUT}
 C {lab_pin.sym} 900 1230 0 0 {name=l46 lab=ITEST}
-T {Miller capacitor across Mtd, so the TGATE line is not the dominant pole} 860 1260 0 0 0.2 0.2 {}
+T {Miller capacitor across Mtd, about 1.1 pF: 51 degrees at ff_hot with the test gates settled 8 us after TEST_EN} 860 1260 0 0 0.2 0.2 {}
 C {vsource.sym} 1500 1200 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 1500 1170 0 0 {name=l75 lab=TOUT}
 C {lab_pin.sym} 1500 1230 0 0 {name=l76 lab=TAMP}

@@ -84,7 +84,7 @@ C {lab_pin.sym} 620 470 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} 620 530 0 0 {name=l117 lab=TAIL}
 C {lab_pin.sym} 580 500 0 0 {name=l118 lab=PBQ}
 C {lab_pin.sym} 620 500 0 0 {name=l119 lab=VDD}
-T {four bias units, about 220 nA: five branches of 20 nA and a reserve in the shunt for a branch that draws more} 560 560 0 0 0.2 0.2 {}
+T {six bias units, about 330 nA: five branches of 20 nA and a reserve in the shunt for branches that draw more} 560 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=Mbias L=20 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 0 {name=l120 lab=VDD}
 C {lab_pin.sym} 920 530 0 0 {name=l121 lab=NREF}
