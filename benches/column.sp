@@ -27,9 +27,9 @@ vvdd vdd 0 {vdd}
 vvddd vddd 0 {vdd}
 vvref vref_s 0 0.25
 rvref vref_s vref 100
-vvrst vrst_s 0 1.5
+vvrst vrst_s 0 1.6
 rvrst vrst_s vrst 100
-vvcol vcol_s 0 0.95
+vvcol vcol_s 0 0.93
 rvcol vcol_s vcol 100
 vdcom dcom_s 0 0.25
 rdcom dcom_s dcom 100
@@ -71,8 +71,11 @@ xd13 det13 dcom detector iph={iph13}
 xd14 det14 dcom detector iph={iph14}
 xd15 det15 dcom detector iph={iph15}
 cbus bus 0 0.6p
+* frame and valid pins into pad buffers
+cframe frame 0 100f
+cvalid valid 0 100f
 
-xcol vdd 0 vddd det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 det12 det13 det14 det15 dcom bus ibias itest vref vrst vcol clk rst_n test_req column
+xcol vdd 0 vddd det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 det12 det13 det14 det15 dcom bus ibias itest vref vrst vcol clk rst_n test_req frame valid column
 
 .control
 set num_threads=1

@@ -65,6 +65,12 @@ Pins
    * - TEST_REQ
      - digital in
      - test-mode request, taken at clock 20 of a frame
+   * - FRAME
+     - digital out
+     - asserted in clock 3 of every frame, while the bus holds read 0
+   * - VALID
+     - digital out
+     - asserted for a frame whose sixteen reads are good, set at the start of clock 3
 
 Frame
 -----
@@ -94,6 +100,10 @@ clock 20 with every pixel in reset, so the first frame is whole.
      - from the start of clock 3 + k to the start of phase B of clock (k - 8) mod 40
    * - TEST_EN
      - TEST_REQ registered at clock 20
+   * - FRAME
+     - clock 3
+   * - VALID
+     - from the start of clock 3 for 40 clocks, except in void frames
 
 Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
@@ -101,6 +111,13 @@ Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
 with Cint = Ca (equal MIM capacitors) and Tw the window plus the 100 ns transfer, so the bus spans
 about 0.40 V (dark) to 1.45 V (300 nA) at tt.
+
+FRAME marks the clock in which the bus holds read 0. VALID changes only at the start of that clock
+and then holds for the whole frame, so it qualifies the sixteen reads on the bus in clocks 3 to 18.
+It is deasserted in reset and until the first clock 3, and for the first VOID_FRAMES frames after
+RST_N is released or TEST_EN changes. A TEST_EN change at clock 20 voids the frames from the next
+clock 3, 23 clocks later. The number of void frames is set from the worst corner by the sequencer
+parameter VOID_FRAMES, now 1, which can be 0 to 3.
 
 Performance
 -----------

@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+    parameter int unsigned VOID_FRAMES = 1
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        test_req,
@@ -11,13 +13,20 @@ module sequencer (
     output logic [1:0]  sel,
     output logic        cs,
     output logic        cw,
-    output logic        test_en
+    output logic        test_en,
+    output logic        frame,
+    output logic        valid
 );
 
     localparam int unsigned FRAME = 40;
     localparam int unsigned START = 20;
     localparam int unsigned TEST_CLOCK = 20;
     localparam int unsigned WINDOW = 10;
+    localparam int unsigned FIRST_READ = 3;
+
+    if (VOID_FRAMES > 3) begin : void_frames_range
+        $error("VOID_FRAMES must be 0 to 3");
+    end
 
     // reset: asserted at once, released on a rising edge
     logic [1:0] reset_sync;
@@ -125,6 +134,24 @@ module sequencer (
         end else begin
             test_sync <= {test_sync[0], test_req};
             if (count_next == TEST_CLOCK) test_en <= test_sync[1];
+        end
+    end
+
+    // frame marker and valid flag, both set at the edge that starts the first read
+    logic [1:0] void_left;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            frame     <= 1'b0;
+            valid     <= 1'b0;
+            void_left <= 2'(VOID_FRAMES);
+        end else begin
+            frame <= count_next == FIRST_READ;
+            if (count_next == FIRST_READ) begin
+                valid <= void_left == 2'd0;
+                if (void_left != 2'd0) void_left <= void_left - 2'd1;
+            end
+            if (count_next == TEST_CLOCK && test_sync[1] != test_en) void_left <= 2'(VOID_FRAMES);
         end
     end
 
