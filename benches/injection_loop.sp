@@ -14,7 +14,7 @@ vdcom dcom_src 0 0.25
 rdcom dcom_src dcom 100
 vrst vrst_src 0 1.6
 rrst vrst_src vrst 100
-vcol vcol_src 0 0.9
+vcol vcol_src 0 0.93
 rcol vcol_src col 100
 ccolwire col 0 45f
 

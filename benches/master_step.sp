@@ -1,11 +1,11 @@
 master settling in phase B, pixels at the ends of the range, hold on the output
 
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 * pixel levels before the transfer: 300 nA with low MIM and the detector's draw during TX, and dark
-.param int_top=0.42 int_dark=1.6
+.param int_top=0.42 int_dim=1.285
 .csparam int_top={int_top}
-.csparam int_dark={int_dark}
+.csparam int_dim={int_dim}
 
 vsupply vdd 0 {vdd}
 vmaster_low vdd_low 0 {vdd}
@@ -21,9 +21,9 @@ xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * pixel and hold levels before the transfer, the hold at the opposite read
 vint_low int_low_src 0 {int_top}
 rint_low int_low_src int_low_in 100
-vint_high int_high_src 0 {int_dark}
+vint_high int_high_src 0 {int_dim}
 rint_high int_high_src int_high_in 100
-vold_low old_low_src 0 {2 * vcol - int_dark}
+vold_low old_low_src 0 {2 * vcol - int_dim}
 rold_low old_low_src old_low_in 100
 vold_high old_high_src 0 {2 * vcol - int_top}
 rold_high old_high_src old_high_in 100
@@ -50,10 +50,10 @@ roff off_src off 1k
 xlow vdd_low 0 col_low vcol mout_low mrst mrstb on off nb master
 ccol_low col_low 0 60f
 xpre_low_n int_low pre int_low_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_low_p int_low_in preb int_low vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_low_p int_low_in preb int_low vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint_low int_low 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
 xtx_low_n col_low tx int_low 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtx_low_p int_low txb col_low vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtx_low_p int_low txb col_low vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xold_low_n top_low pre old_low_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xold_low_p old_low_in preb top_low vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrack_low_n top_low tx mout_low 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,14 +62,14 @@ xhold_low bot_low top_low sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
 xbot_low_n bot_low on vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbot_low_p vcol off bot_low vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dark pixel, output to the bottom of the range
+* 100 nA pixel with high MIM, output to the bottom of the range
 xhigh vdd_high 0 col_high vcol mout_high mrst mrstb on off nb master
 ccol_high col_high 0 60f
 xpre_high_n int_high pre int_high_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre_high_p int_high_in preb int_high vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_high_p int_high_in preb int_high vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint_high int_high 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
 xtx_high_n col_high tx int_high 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtx_high_p int_high txb col_high vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtx_high_p int_high txb col_high vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xold_high_n top_high pre old_high_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xold_high_p old_high_in preb top_high vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrack_high_n top_high tx mout_high 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +107,7 @@ meas tran vcol_end find v(vcol) at=399n
 meas tran int_low_start find v(int_low) at=99n
 meas tran int_high_start find v(int_high) at=99n
 let final_low_mv = 1e3 * (final_low - (2 * vcol_end - int_top))
-let final_high_mv = 1e3 * (final_high - (2 * vcol_end - int_dark))
+let final_high_mv = 1e3 * (final_high - (2 * vcol_end - int_dim))
 let master_final_mv = max(abs(final_low_mv), abs(final_high_mv))
 let pixel_low_mv = 1e3 * (final_low - (2 * vcol_end - int_low_start))
 let pixel_high_mv = 1e3 * (final_high - (2 * vcol_end - int_high_start))
@@ -116,5 +116,9 @@ print final_low_mv final_high_mv
 print master_final_mv
 print pixel_low_mv pixel_high_mv
 print master_pixel_mv
+
+* error of the output span between the two reads, which clipping at either end of the range moves
+let master_span_mv = abs(pixel_low_mv - pixel_high_mv)
+print master_span_mv
 .endc
 .end

@@ -1,6 +1,6 @@
 quad detector-bias offset between pixels under mismatch
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 .param vrst=1.6
 .param iph=200n
 .include lib/detector.spice

@@ -1,6 +1,6 @@
 quad with one pixel at 1.5 uA, windows four clocks apart as in the frame
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 .param vrst=1.6
 .param ibright=1.5u
 * reads 0, 4, 8 and 12 of the frame: pixel 2 is read after pixel 1 and before pixels 3 and 4

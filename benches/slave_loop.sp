@@ -1,7 +1,7 @@
 slave loop gain with hold 0 selected and the bus connected
 
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 
 vdd vdd 0 {vdd}
 vcol vcol_src 0 {vcol}

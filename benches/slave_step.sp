@@ -1,8 +1,8 @@
 slave settling and memory after wake, holds 1 V apart at the top of the range read in turn
 
 .param vdd=1.8
-.param vcol=0.9
-.param vhigh=1.38 vlow={vhigh - 1}
+.param vcol=0.93
+.param vhigh=1.44 vlow={vhigh - 1}
 .csparam vhigh={vhigh}
 .csparam vlow={vlow}
 
@@ -119,5 +119,9 @@ let late_high_mv = 1e3 * (read15 - vhigh)
 print early_low_mv late_low_mv early_high_mv late_high_mv
 print read_low_mv read_high_mv
 print slave_read_mv
+
+* error of the bus span between a high and a low read, which clipping at either end moves
+let slave_span_mv = 1e3 * abs((read5 - read2) - (vhigh - vlow))
+print slave_span_mv
 .endc
 .end

@@ -1,7 +1,7 @@
 slave wake-up from sleep, hold 0 read before and after
 
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 
 vsupply vdd 0 {vdd}
 vslave vdd_slave 0 {vdd}

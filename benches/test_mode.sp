@@ -1,6 +1,6 @@
 quad test mode against normal mode at 200 nA
 .param vdd=1.8
-.param vcol=0.9
+.param vcol=0.93
 .param vrst=1.6
 .param iph=200n
 .param trst=3u tint=2u ttx=100n

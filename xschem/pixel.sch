@@ -31,12 +31,12 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=COL}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=INT}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=TX}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mtxp L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mtxp L=1 W=2.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=INT}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=COL}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=TX_B}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {low Vt so the gate conducts from 0.4 to 1.5 V at 1.62 V} 860 60 0 0 0.2 0.2 {}
+T {low Vt so the gate conducts from 0.4 to 1.6 V at 1.62 V. Mtxp long, so it stays off with INT at VRST 20 mV under VDD} 860 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtest L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l21 lab=DET}
 C {lab_pin.sym} 20 430 0 0 {name=l22 lab=VSS}
