@@ -11,6 +11,7 @@ quad with one pixel at 1.5 uA, windows four clocks apart as in the frame
 .param tm1={trel1 + frame} tm2={trel2 + frame} tm3={trel3 + frame} tm4={trel4 + frame}
 .include lib/detector.spice
 .include lib/quad_bias.spice
+.include lib/quad_frame.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -31,32 +32,9 @@ xqbias vdd vss vref pbq vcl quad_bias
 vtgate tgate_src 0 0
 rtgate tgate_src tgate 1k
 
-* each pixel: reset released at the middle of a clock, transfer 2 us later for half a clock,
-* reset asserted 2 ns after the transfer gate opens
-vrstb1 rstb1_src 0 pulse(0 {vdd} {trel1} 1n 1n {tint + 102n} {frame})
-vrstb2 rstb2_src 0 pulse(0 {vdd} {trel2} 1n 1n {tint + 102n} {frame})
-vrstb3 rstb3_src 0 pulse(0 {vdd} {trel3} 1n 1n {tint + 102n} {frame})
-vrstb4 rstb4_src 0 pulse(0 {vdd} {trel4} 1n 1n {tint + 102n} {frame})
-rrstb1 rstb1_src rst_b1 1k
-rrstb2 rstb2_src rst_b2 1k
-rrstb3 rstb3_src rst_b3 1k
-rrstb4 rstb4_src rst_b4 1k
-vtx1 tx1_src 0 pulse(0 {vdd} {trel1 + tint} 1n 1n 98n {frame})
-vtx2 tx2_src 0 pulse(0 {vdd} {trel2 + tint} 1n 1n 98n {frame})
-vtx3 tx3_src 0 pulse(0 {vdd} {trel3 + tint} 1n 1n 98n {frame})
-vtx4 tx4_src 0 pulse(0 {vdd} {trel4 + tint} 1n 1n 98n {frame})
-vtxb1 txb1_src 0 pulse({vdd} 0 {trel1 + tint} 1n 1n 98n {frame})
-vtxb2 txb2_src 0 pulse({vdd} 0 {trel2 + tint} 1n 1n 98n {frame})
-vtxb3 txb3_src 0 pulse({vdd} 0 {trel3 + tint} 1n 1n 98n {frame})
-vtxb4 txb4_src 0 pulse({vdd} 0 {trel4 + tint} 1n 1n 98n {frame})
-rtx1 tx1_src tx1 1k
-rtx2 tx2_src tx2 1k
-rtx3 tx3_src tx3 1k
-rtx4 tx4_src tx4 1k
-rtxb1 txb1_src tx_b1 1k
-rtxb2 txb2_src tx_b2 1k
-rtxb3 txb3_src tx_b3 1k
-rtxb4 txb4_src tx_b4 1k
+* reads 0, 4, 8 and 12 of the frame
+xframe rst_b1 rst_b2 rst_b3 rst_b4 tx1 tx2 tx3 tx4 tx_b1 tx_b2 tx_b3 tx_b4 quad_frame vdd={vdd} trel1={trel1}
++ frame={frame} tint={tint}
 
 xdet1 det1 dcom detector iph={iph1}
 xdet2 det2 dcom detector iph={ibright}
