@@ -10,7 +10,7 @@ export PDK ?= sky130A
 # benches and post scripts call python3: use Debian's, which carries pytest and matplotlib
 export PATH := $(CURDIR)/build/bin:$(PATH)
 
-.PHONY: all deps netlists sequencer column extra test unit signoff clean
+.PHONY: all deps netlists sequencer column extra crossings mismatch recovery test unit signoff clean
 
 all: netlists sequencer
 
@@ -51,11 +51,43 @@ extra: deps netlists
 	signoff sim signoff/column.toml master_step --corner tt,ss_cold,ss_hot,ff_hot
 	signoff sim signoff/column.toml line_driver --corner tt,ss_cold,ss_hot,ff_hot
 
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold_lowcap,tt_lowv_lowcap,ff_hot_lowv,ss_cold_highv
+crossings: deps netlists sequencer layout
+	signoff sim signoff/crossings.toml quad_efficiency injection_loop --corner $(CROSSINGS) \
+	  --at iph=1p,100n,200n,300n --out build/crossings/quad
+	signoff sim signoff/crossings.toml test_mode master_step master_loop slave_step slave_loop itest_loop \
+	  line_driver --corner $(CROSSINGS) --out build/crossings/blocks
+
+# mismatch beyond CI: the offset at a second draw of 30 samples, and the efficiency spread at 100 nA
+mismatch: deps netlists layout
+	signoff sim signoff/column.toml quad_offset --corner tt --samples 30 --seed 2 --out build/mismatch/offset
+	signoff sim signoff/column.toml quad_efficiency --corner tt --at iph=100n --samples 30 --out build/mismatch/efficiency
+
+# a pixel back at 200 nA after 1.5 uA, read in the two frames after
+recovery: deps netlists layout
+	signoff sim signoff/column.toml quad_recovery --corner tt,ss_cold,ss_hot,ff_hot --out build/recovery
+
+# the quad drawn in Magic, and its picture for the datasheet
+.PHONY: layout layout_png
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout:
+	@rm -f build/layout/quad.gds
+	$(MAGIC) layout/quad.tcl < /dev/null
+	@test -s build/layout/quad.gds
+
+layout_png: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/quad.gds doc/quad_layout.png
+
 unit: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists sequencer
+signoff: deps netlists sequencer layout
 	signoff run signoff/column.toml
+	signoff run signoff/quad.toml
+	signoff run signoff/crossings.toml
 
 test: unit signoff
 

@@ -83,6 +83,9 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 .meas tran efficiency_min param='integrating ? min(min(efficiency_1, efficiency_2), min(efficiency_3, efficiency_4)) : 0'
 .meas tran det_offset_mv param='1000 * (det1_start - dcom_start)'
 
+* INT's change over the window, which a dark pixel (iph near zero) shows as leakage
+.meas tran int_drift_mv param='1000 * abs(int1_start - int1_end)'
+
 .control
 set num_threads=1
 .endc

@@ -289,3 +289,93 @@ Column waveforms
 
 The bus and the integration node of read 1 (300 nA) over the last frame of the column bench at
 tt (``make column``; schematic).
+
+Layout of the quad
+------------------
+
+The quad is drawn in Magic with the kit's own device generators (``make layout``). It is a 2 x 2
+tile at the 30 um pixel pitch, 60 um x 60 um (3600 um2), and quads abut along the column so that
+the shared lines run on from tile to tile. Every pixel sits in its own quarter as the mirror image
+of pixel 1 (top left), so the four pixels are drawn alike and reach the shared amplifier over
+paths of nearly equal length. A pixel's 0.6 pF capacitor fills the outer corner of its quarter
+(19 um x 17.6 um of metal 3), its transistors lie beneath the capacitor, and its reset and
+transfer switches sit at the outer edge under the row lines. The pitch is set by that capacitor
+and by the central column, which carries the shared lines and the amplifier between the four
+capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Layer
+     - Place
+   * - VDD, VSS, COL, VRST, VREF, TGATE, PBQ, VCL
+     - metal 4
+     - central column (x = 22.0 to 32.8 um), from the bottom edge to the top edge
+   * - RST_Bn, TXn, TX_Bn
+     - metal 3
+     - from the left edge to the right edge, pixels 1 and 2 along the top edge, pixels 3 and 4
+       along the bottom edge
+   * - DETn
+     - metal 5
+     - 10 um x 10 um contact in pixel n's quarter, beside the horizontal centre line
+
+The five input PMOS (each pixel's Min and the reference branch's Mref) are split into two
+W = 2 um units in two rows of seven columns at the centre, which share their sources (TAIL) on
+the centre line. The lower row is the point image of the upper one. The cascodes and loads (each
+pixel's Mcas and Mload, the reference branch's Mcassink and Msink, and the NREF diode Mcasref and
+Mdiode) are split into four W = 0.5 um units, each cascode stacked on its load, in a row of
+fourteen columns above the input rows and its mirror image below them. Every pixel branch thus
+has its centroid on that of the reference branch, at the centre of the quad. Dummies close each
+row and are tied to TAIL (PMOS) or VSS (NMOS). Mbias lies in the central column above the
+amplifier and Mtail below it, and Mshunt and Cmx lie beside the amplifier on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units from left to right
+   * - Input PMOS, upper row
+     - D 1 3 R 4 2 D
+   * - Input PMOS, lower row
+     - D 2 4 R 3 1 D
+   * - Cascodes and loads, both rows
+     - D N 1 3 4 2 R R 2 4 3 1 N D
+
+Here n is pixel n's branch, R the reference branch, N the NREF diode and D a dummy. Space is left
+for more devices under each capacitor, beside the switches, in the central column beside Mbias
+and Mtail, and beside the amplifier on the right.
+
+``signoff run signoff/quad.toml`` finds no DRC error in the kit's KLayout deck or in Magic's
+full rules, matches the layout with the schematic netlist in LVS, and extracts 736.1 fF of wiring
+capacitance. The injection efficiency of the extracted quad in that run, least of the four pixels,
+is below. With the schematic netlist the same bench reads 0.9963 at tt and 100 nA
+(``signoff sim signoff/quad.toml quad_efficiency --corner tt --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Photocurrent
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 100 nA
+     - 0.9955
+     - 0.9960
+     - 0.9958
+     - 0.9948
+   * - 200 nA
+     - 0.9961
+     - 0.9965
+     - 0.9964
+     - 0.9955
+   * - 300 nA
+     - 0.9961
+     - 0.9965
+     - 0.9964
+     - 0.9953
+
+.. image:: quad_layout.png
+
+The drawn quad (``make layout_png``). Metal 3 and above are drawn as outlines.
