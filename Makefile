@@ -54,8 +54,11 @@ extra: deps netlists
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := ss_cold_lowcap,tt_lowv_lowcap,ff_hot_lowv,ss_cold_highv
 crossings: deps netlists sequencer layout
-	signoff sim signoff/crossings.toml quad_efficiency injection_loop --corner $(CROSSINGS) \
-	  --at iph=1p,100n,200n,300n --out build/crossings/quad
+	signoff sim signoff/crossings.toml quad_efficiency --corner $(CROSSINGS) --at iph=100n,200n,300n \
+	  --out build/crossings/efficiency
+	signoff sim signoff/crossings.toml dark_pixel --corner $(CROSSINGS) --out build/crossings/dark
+	signoff sim signoff/crossings.toml injection_loop --corner $(CROSSINGS) --at iph=100n,200n,300n \
+	  --out build/crossings/loop
 	signoff sim signoff/crossings.toml test_mode master_step master_loop slave_step slave_loop itest_loop \
 	  line_driver --corner $(CROSSINGS) --out build/crossings/blocks
 

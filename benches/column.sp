@@ -79,11 +79,12 @@ xcol vdd 0 vddd det0 det1 det2 det3 det4 det5 det6 det7 det8 det9 det10 det11 de
 
 .control
 set num_threads=1
+* the quads are extracted and flat, so a pixel's INT is the quad's net x1_INT
 save v(clk) v(bus) v(vcol) v(vrst) v(vdd)
-save v(xcol.xq0.x1.int) v(xcol.xq1.x1.int) v(xcol.xq2.x1.int) v(xcol.xq3.x1.int)
-save v(xcol.xq0.x2.int) v(xcol.xq1.x2.int) v(xcol.xq2.x2.int) v(xcol.xq3.x2.int)
-save v(xcol.xq0.x3.int) v(xcol.xq1.x3.int) v(xcol.xq2.x3.int) v(xcol.xq3.x3.int)
-save v(xcol.xq0.x4.int) v(xcol.xq1.x4.int) v(xcol.xq2.x4.int) v(xcol.xq3.x4.int)
+save v(xcol.xq0.x1_int) v(xcol.xq1.x1_int) v(xcol.xq2.x1_int) v(xcol.xq3.x1_int)
+save v(xcol.xq0.x2_int) v(xcol.xq1.x2_int) v(xcol.xq2.x2_int) v(xcol.xq3.x2_int)
+save v(xcol.xq0.x3_int) v(xcol.xq1.x3_int) v(xcol.xq2.x3_int) v(xcol.xq3.x3_int)
+save v(xcol.xq0.x4_int) v(xcol.xq1.x4_int) v(xcol.xq2.x4_int) v(xcol.xq3.x4_int)
 save v(xcol.tx0) v(xcol.tx1) v(xcol.tx2) v(xcol.tx3) v(xcol.tx4) v(xcol.tx5) v(xcol.tx6) v(xcol.tx7)
 save v(xcol.tx8) v(xcol.tx9) v(xcol.tx10) v(xcol.tx11) v(xcol.tx12) v(xcol.tx13) v(xcol.tx14) v(xcol.tx15)
 save v(xcol.rst_b0) v(xcol.rst_b1) v(xcol.rst_b2) v(xcol.rst_b3) v(xcol.rst_b4) v(xcol.rst_b5) v(xcol.rst_b6) v(xcol.rst_b7)
@@ -95,52 +96,52 @@ let bus = v(bus)
 let vcol = v(vcol)
 let vrst = v(vrst)
 let vdd = v(vdd)
-let int0 = v(xcol.xq0.x1.int)
+let int0 = v(xcol.xq0.x1_int)
 let tx0 = v(xcol.tx0)
 let rstb0 = v(xcol.rst_b0)
-let int1 = v(xcol.xq1.x1.int)
+let int1 = v(xcol.xq1.x1_int)
 let tx1 = v(xcol.tx1)
 let rstb1 = v(xcol.rst_b1)
-let int2 = v(xcol.xq2.x1.int)
+let int2 = v(xcol.xq2.x1_int)
 let tx2 = v(xcol.tx2)
 let rstb2 = v(xcol.rst_b2)
-let int3 = v(xcol.xq3.x1.int)
+let int3 = v(xcol.xq3.x1_int)
 let tx3 = v(xcol.tx3)
 let rstb3 = v(xcol.rst_b3)
-let int4 = v(xcol.xq0.x2.int)
+let int4 = v(xcol.xq0.x2_int)
 let tx4 = v(xcol.tx4)
 let rstb4 = v(xcol.rst_b4)
-let int5 = v(xcol.xq1.x2.int)
+let int5 = v(xcol.xq1.x2_int)
 let tx5 = v(xcol.tx5)
 let rstb5 = v(xcol.rst_b5)
-let int6 = v(xcol.xq2.x2.int)
+let int6 = v(xcol.xq2.x2_int)
 let tx6 = v(xcol.tx6)
 let rstb6 = v(xcol.rst_b6)
-let int7 = v(xcol.xq3.x2.int)
+let int7 = v(xcol.xq3.x2_int)
 let tx7 = v(xcol.tx7)
 let rstb7 = v(xcol.rst_b7)
-let int8 = v(xcol.xq0.x3.int)
+let int8 = v(xcol.xq0.x3_int)
 let tx8 = v(xcol.tx8)
 let rstb8 = v(xcol.rst_b8)
-let int9 = v(xcol.xq1.x3.int)
+let int9 = v(xcol.xq1.x3_int)
 let tx9 = v(xcol.tx9)
 let rstb9 = v(xcol.rst_b9)
-let int10 = v(xcol.xq2.x3.int)
+let int10 = v(xcol.xq2.x3_int)
 let tx10 = v(xcol.tx10)
 let rstb10 = v(xcol.rst_b10)
-let int11 = v(xcol.xq3.x3.int)
+let int11 = v(xcol.xq3.x3_int)
 let tx11 = v(xcol.tx11)
 let rstb11 = v(xcol.rst_b11)
-let int12 = v(xcol.xq0.x4.int)
+let int12 = v(xcol.xq0.x4_int)
 let tx12 = v(xcol.tx12)
 let rstb12 = v(xcol.rst_b12)
-let int13 = v(xcol.xq1.x4.int)
+let int13 = v(xcol.xq1.x4_int)
 let tx13 = v(xcol.tx13)
 let rstb13 = v(xcol.rst_b13)
-let int14 = v(xcol.xq2.x4.int)
+let int14 = v(xcol.xq2.x4_int)
 let tx14 = v(xcol.tx14)
 let rstb14 = v(xcol.rst_b14)
-let int15 = v(xcol.xq3.x4.int)
+let int15 = v(xcol.xq3.x4_int)
 let tx15 = v(xcol.tx15)
 let rstb15 = v(xcol.rst_b15)
 * currents drawn from the supply and pins, positive when drawn

@@ -24,6 +24,7 @@ ccola cola 0 60f
 xtxa_n cola off inta 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxa_p cola on inta vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xcinta inta 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+cwirea inta 0 41f
 xtra_n mouta off topa 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtra_p mouta on topa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholda bota topa sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
@@ -41,6 +42,7 @@ rqb xb.g2 xb.vq 1g
 xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxb_p colb off intb vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xcintb intb 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
+cwireb intb 0 41f
 xtrb_n moutb on topb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrb_p moutb off topb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdb botb topb sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1

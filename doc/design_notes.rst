@@ -49,12 +49,21 @@ Test-mode entry is slow
 -----------------------
 
 An unbonded pixel carries no current before test mode, so its AMP sits low, and when TGATE rises
-the test NMOS pulls DET and AMP falls to about 0.2 V. AMP climbs back at 60 to 75 mV/us (20 nA into
-about 0.35 pF), and TGATE itself takes about 7 us at ss_hot to charge the sixteen gates. A scratch
-run with TEST_EN rising 10 us before the window still read 1.5% off at tt and 6.6 to 35% at the other
-corners. The test_mode bench measures the settled state with TEST_EN held. This is open: the first
-test frame after entry is wrong, and either the sequencer must register TEST_EN earlier or the
-first test frame must be discarded.
+the test NMOS pulls DET down while AMP climbs back. With the landed bias block the unbonded pixel
+read 100% off in the first window after TEST_EN (2.5 us later) and 45% off 10.5 us later, at tt
+(a deck that stepped TEST_EN before a window, schematic). Two things were slow. Closing the test
+gate switch shared the charge of sixteen 32 um2 test gates (about 4.3 pF) with the regulator's
+2.3 pF Miller capacitor, so TGATE fell to 0.05 V and the regulator, slewing at 43 mV/us, took
+about 4.5 us to restore it. AMP then climbed about 0.5 V at 80 to 110 mV/us, because the four
+pixel branches shared a fixed tail.
+
+The test NMOS and its reference are now W=2 L=4 (about 1.1 pF of gates on the line), the
+regulator's tail is three bias units and its Miller capacitor about 1.1 pF (phase margin 50.7
+degrees at ff_hot against 68 before). The quad's regulated tail (below) feeds the unbonded
+branches from its reserve. Test mode now reads within 1% of normal mode 8 us after TEST_EN at
+every corner, and the first window after entry opens 2.5 us after TEST_EN, too early at every
+corner, so VALID marks one void frame after each TEST_EN change and after RST_N (VOID_FRAMES = 1).
+test_mode measures the first frame that VALID marks.
 
 Slave input reset in the select gap
 -----------------------------------
@@ -204,3 +213,156 @@ The quad benches hold COL with VCOL through 100 ohm and 45 fF of wire, where the
 master, and slave_step drives MOUT from a 100 ohm source where the column has the master. Both
 stand-ins act only outside the windows that those benches measure, and the column bench runs every
 block with its real neighbours.
+
+Output range at low supply
+--------------------------
+
+With VCOL at 0.95 V and VRST at 1.5 V the 300 nA read with low MIM must reach about 1.58 V at the
+master's output and on the bus. At the crossings of 1.62 V with low capacitors, and at ff and
+70 C with 1.62 V, master_step read 19.0 mV and slave_step 19.5 to 31.4 mV off their held levels
+at the top of the range (``signoff sim signoff/crossings.toml master_step slave_step --at
+vcol=0.95 --at vhigh=1.58``, schematic). The output range is now 0.26 to 1.44 V (VCOL 0.93 V,
+VRST 1.6 V), the master and slave benches step between the ends of the specified range (100 nA
+with high MIM, 300 nA with low MIM), and the crossings configuration holds the error of that span
+to 5 mV: 2.1 mV on the master and 4.8 mV on the slave at worst (ff_hot_lowv).
+
+A bright pixel takes the tail
+-----------------------------
+
+quad_overrange puts one pixel at 1.5 uA, read after one neighbour and before two, with the windows
+four clocks apart. On the landed quad its neighbours read efficiencies of 0.975 to 1.098 and its
+INT fell to -0.49 V at ss_cold. Once INT reached DET, Mint left saturation, DET fell and the
+bright branch took most of the shared tail, and at its reset Mint pulled DET up by 0.2 V and its
+branch let go of the tail. Each time the other branches' currents moved by tens of percent while
+NREF, on about 0.7 pF of load gates, followed over a microsecond, so every neighbour's DET moved
+by several millivolts inside its window.
+
+An overflow NMOS from VDD into INT now holds INT about 30 mV above DET. Its gate first sat on AMP
+(a copy of Mint), which cost 0.3% of efficiency at ff_hot and 300 nA through its gate capacitance
+to the falling INT, so its gate moved to VCL, a line from a replica in the bias block (an NMOS
+diode on VREF fed by 100 nA). That fixed INT but not the neighbours (0.984 to 1.038 with the gate on AMP, 0.989 to 1.031 on
+VCL). The cause
+was the shared tail itself, so the quad's tail is now held by a loop: a shunt NMOS on TAIL whose
+gate is the reference branch's drain takes whatever the branches leave of six bias units, and
+every load, the reference branch's included, mirrors a fixed bias. A branch that draws more takes
+it from the shunt's reserve and the tail voltage stays put. With four units the reserve ran out
+and the neighbours read 0.992 to 1.011, with six they read 0.993 to 1.007. The loop had 15
+degrees of phase margin alone, and a 5 um x 5 um MIM capacitor from TAIL to the shunt's gate
+brings it to 61 degrees (injection_loop prints tail_pm_deg). A per-branch current limit was
+estimated first and not built: a series device that limits a branch to 1.5 times its
+share, biased in its linear region, cuts the branch's transconductance by about 60%, more than the
+efficiency margin allows.
+
+The overflow device sets how high VRST must sit. Its leakage at the end of a 300 nA window with low
+MIM cost 14.8 mV of INT at ff_hot with VRST at 1.5 V, and 4.3 mV with VRST at 1.6 V, against a
+clamp that let the neighbours fall to 0.985 when it sat 0.15 V lower.
+
+The transfer gate at 1.62 V
+---------------------------
+
+With VRST at 1.6 V the transfer gate's low-Vt PMOS (L=0.35) has its source 20 mV under its gate
+while the pixel integrates, and at ff and 70 C with 1.62 V it leaked about 24 nA from INT to COL:
+a dark pixel's INT fell 80 mV in its 2 us window (16 mV with VRST at 1.5 V). A regular-Vt PMOS
+stopped the leak but was too weak to finish the transfer at ss_cold (48.6 mV short on
+master_step), and an NMOS alone was weaker still. The PMOS is now low-Vt with L=1 and W=2.8, the
+same on-resistance with less leakage: the dark pixel's INT moves 3.2 mV at ff_hot_lowv. The
+crossings configuration keeps this as the row dark_pixel_leakage. The master benches stand in for
+the pixel's transfer gate with their own devices, which now follow the pixel's.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the four crossings of the crossings configuration
+with ``make crossings`` (5.5 minutes on eight cores): ss_cold_lowcap (ss, 1.62 V, 0 C, low
+capacitors and resistors), tt_lowv_lowcap (tt, 1.62 V, 27 C, low), ff_hot_lowv (ff, 1.62 V, 70 C,
+high) and ss_cold_highv (ss, 1.98 V, 0 C, high). The quad is the extracted layout, the other
+blocks their schematics. The figure is the worst over the bench's currents where it has several.
+Before the fixes above, the output range failed at three crossings and the transfer gate leaked
+at ff_hot_lowv; nothing else failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_lowcap
+     - tt_lowv_lowcap
+     - ff_hot_lowv
+     - ss_cold_highv
+   * - Injection efficiency, 100 to 300 nA
+     - 0.9950
+     - 0.9949
+     - 0.9957
+     - 0.9961
+   * - Dark pixel's INT drift over 2 us (mV)
+     - 2.0
+     - 2.0
+     - 2.5
+     - 1.7
+   * - Injection loop / tail loop phase margin (degrees)
+     - 67.9 / 60.2
+     - 67.6 / 60.8
+     - 66.8 / 66.1
+     - 67.3 / 65.0
+   * - Test-mode error in the first frame that VALID marks (%)
+     - 0.81
+     - 0.86
+     - 0.80
+     - 0.77
+   * - Master settling (ns) / span error (mV)
+     - 84.3 / 1.15
+     - 62.5 / 0.81
+     - 79.3 / 2.11
+     - 95.5 / 0.29
+   * - Master phase margin (degrees)
+     - 64.7
+     - 63.2
+     - 68.2
+     - 67.3
+   * - Slave settling (ns) / span error (mV) / memory (mV)
+     - 136.7 / 2.79 / 0.32
+     - 120.5 / 2.28 / 0.01
+     - 106.5 / 4.79 / 1.68
+     - 99.7 / 0.16 / 0.38
+   * - Slave phase margin (degrees)
+     - 83.6
+     - 83.1
+     - 82.7
+     - 81.5
+   * - ITEST regulator phase margin (degrees)
+     - 58.9
+     - 55.7
+     - 54.9
+     - 60.3
+   * - Line driver break-before-make (ns)
+     - 3.98
+     - 3.39
+     - 2.96
+     - 2.13
+
+Mismatch beyond CI
+------------------
+
+``make mismatch`` runs quad_offset with a second draw of 30 samples and quad_efficiency with 30
+samples at 100 nA, tt, on the extracted quad. The offset sigma is 3.15 mV with the draw that CI
+uses and 2.73 mV with the second one. Over the 120 pixels of the efficiency run the least
+efficiency is 0.9887 and one pixel's efficiency has a sigma of 0.0027 about a mean near 0.9955.
+The untrimmed offset of DET against DCOM (sigma 2.8 mV in that run) drives current through the
+detector's 10 Mohm, 0.28% of a 100 nA signal for each sigma, so about 2% of the pixels of an
+array read below 0.99 at 100 nA. The efficiency row is judged without mismatch and is met.
+
+Recovery from over range
+------------------------
+
+``make recovery`` steps a pixel from 1.5 uA back to 200 nA in the middle of its window, when its
+INT is held by the overflow device, and compares its reads with a neighbour at 200 nA in the same
+quad. The first full frame after the step reads within 1.3% of 1 V at every corner (worst at tt),
+the second within 0.01%, so the pixel reads within the function row from the first frame whose
+window opens after its current has returned.
+
+Probes inside the extracted quad
+--------------------------------
+
+signoff renames a probe of a net inside a cell, such as v(xdut.x1.int), to the extracted name
+where the cell is instantiated by the deck itself, but not where it sits inside the column
+subcircuit. The column bench therefore probes the extracted names (v(xcol.xq0.x1_int)) and needs
+the layout, which every configuration now gives the quad.

@@ -82,3 +82,93 @@ which later work carries it.
      - Costs CI time
      - Budget of 10 minutes a corner; the bench reports its own run time.
      - The column bench's run time, recorded in the design notes.
+
+Second round
+------------
+
+The plan was reviewed again after the first whole column, with the column run at the crossings
+of the supply, temperature and capacitor ranges and with one pixel far over range. Two more cases
+were filed from a reading of the plan. Every case below held when it was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R10
+     - At 1.62 V with low MIM the 300 nA read must reach about 1.58 V, 40 mV under VDD, and the
+       master and slave clip there. No CI corner combines 1.62 V with low capacitors.
+     - Blocks linearity inside the specified ranges
+     - The output range is 0.26 to 1.44 V: VCOL is 0.93 V and VRST 1.6 V, so the top read
+       stays 0.18 V under the lowest supply.
+     - Rows master_top_of_range and slave_top_of_range of the crossings configuration, on the
+       span error of master_step and slave_step at the four crossings.
+   * - R11
+     - One pixel at 1.5 uA took the shared tail from its neighbours (efficiency 0.921 at
+       ss_cold) and pulled its INT to -0.49 V.
+     - Blocks the neighbours' rows
+     - The quad's tail is regulated: a shunt on TAIL, driven by the reference branch, holds the
+       tail voltage and keeps a reserve of current for a branch that draws more, and the loads
+       mirror a fixed bias. An overflow device from VDD into INT, with its gate on a replica
+       bias, holds INT about 30 mV above DET.
+     - Rows overrange_neighbours (at least 0.99) and overrange_int_floor (at least 0 V) of the
+       column configuration, on quad_overrange at every corner; the loop that holds TAIL by
+       the row tail_phase_margin.
+   * - R12
+     - A railed AMP recovers at 60 to 85 mV/us whatever the branch current, so test-mode entry
+       takes more than a frame and a bright pixel loses part of its next read.
+     - Sets the void frames
+     - The regulated tail's reserve feeds the branches whose DET is far low, the test gate line
+       is smaller and its regulator faster, and VALID marks one void frame after RST_N and after
+       every TEST_EN change. The overflow device keeps a bright pixel's AMP from railing.
+     - test_mode in the first frame that VALID marks; quad_recovery (``make recovery``) reads
+       the bright pixel in the frames after its current returns to 200 nA.
+   * - R13
+     - A quad bench that opens all four windows together never sees the bright pixel's reset
+       inside its neighbours' windows.
+     - Breaks the over-range bench
+     - quad_overrange opens the windows four clocks apart as the frame does, with the bright
+       pixel read after one neighbour and before two.
+     - quad_overrange.
+   * - R14
+     - The quad's own configuration lists only the quad, but quad_efficiency took PBQ from the
+       bias block.
+     - Blocks the quad configuration
+     - The quad benches bias PBQ and VCL from diodes in the deck, as the bias block does.
+     - The injection_efficiency row of the quad configuration, on the extracted quad.
+   * - R15
+     - Once the quad is drawn, a fault planted in its schematic reaches no simulation.
+     - Breaks the faults check
+     - The circuit fault is planted in the slave, which is still simulated from its schematic,
+       and the layout fault in the layout script.
+     - The faults check: slave_cascode_gate fails slave_settling, layout_tx_strap fails lvs.
+   * - R16
+     - A 0 V probe inside the pixel is refused by LVS.
+     - Breaks injection_loop once drawn
+     - The probes left the quad's schematic. A command bench breaks each loop at the gate of
+       Mint, and the tail loop at the reference input's drain, in a copy of the netlist.
+     - injection_loop with tests of the split (tests/test_split.py).
+   * - C1
+     - Filed case: at 1.62 V, MIM 11% low and 300 nA the output must reach 1.58 V, and no run
+       showed the clipping (the case of R10).
+     - Blocks linearity
+     - As R10.
+     - As R10. With the old levels the crossings run read 19 mV on the master and 20 to 31 mV
+       on the slave at the top of the range.
+   * - C2
+     - Filed case: the first frame after TEST_EN rises reads good unbonded pixels as dead,
+       while a test_mode bench that starts settled passes.
+     - Costs a frame after each mode change
+     - As R12. The first frame after TEST_EN is void and VALID marks it.
+     - test_mode switches an unbonded quad from a settled off state and measures the first
+       frame that VALID marks. With the landed test gate regulator the unbonded pixel read 100%
+       off in the first frame after entry and 45% off in the second.
+
+Two more cases were found while the crossings were run, and are kept in the crossings
+configuration: the transfer gate's PMOS leaking from INT to COL where VRST is close to VDD
+(row dark_pixel_leakage), and the master and slave benches' stand-in switches, which followed the
+pixel's own transfer gate once it changed (see the design notes).

@@ -134,10 +134,10 @@ C {vsource.sym} 2100 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l89 lab=MOUT}
 C {lab_pin.sym} 2100 630 0 0 {name=l90 lab=OUT}
 T {0 V loop probe} 1980 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.23 L=17.23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.8 L=17.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l91 lab=COL}
 C {lab_pin.sym} 0 930 0 0 {name=l92 lab=MOUT}
-T {Cint plus about 2 fF of junctions on the pixel's INT} -120 960 0 0 0.2 0.2 {}
+T {the drawn pixel's INT: Cint, about 41 fF of wiring and 2 fF of junctions} -120 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l93 lab=COL}
 C {lab_pin.sym} 280 900 0 0 {name=l94 lab=MRST}
