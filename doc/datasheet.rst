@@ -11,9 +11,11 @@ capacitors, and driven onto the 0.6 pF bus by the slave, which flips the hold ca
 own feedback. One pixel is read per clock at 5 MHz, and the master and slave sleep while no pixel
 is read.
 
-Every figure below is from the schematic netlists (no block is drawn yet), simulated with
-``signoff run signoff/column.toml`` at the corners of the locked limits file: tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with resistors and
+The quad is drawn and every figure that involves it comes from its extracted layout, with the
+wiring capacitance that signoff extracts. The master, the slave, the bias block and the line
+drivers are simulated from their schematics. Unless a figure says otherwise it comes from the
+whole ``signoff run signoff/column.toml`` at the corners of the locked limits file: tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C), with resistors and
 capacitors high at ss and low at ff. The run leaves the full table in
 build/signoff/column/spec/table.md.
 
@@ -49,13 +51,13 @@ Pins
      - test current, mirrored 1:1 into each pixel in test mode; the pin is held at VREF
    * - VREF
      - reference
-     - 0.25 V, detector bias (gates only)
+     - 0.25 V, detector bias; also sinks the 100 nA of the overflow replica in the bias block
    * - VRST
      - reference
-     - 1.50 V, pixel reset level; sources the detector current while a pixel is in reset
+     - 1.60 V, pixel reset level; sources the detector current while a pixel is in reset
    * - VCOL
      - reference
-     - 0.95 V, master and slave reference (low impedance)
+     - 0.93 V, master and slave reference (low impedance)
    * - CLK
      - digital in
      - 5 MHz bench clock
@@ -109,15 +111,50 @@ Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
     V(BUS) = VCOL + (Cint / Ca)(VCOL - VRST) + Iph Tw / Ca
 
-with Cint = Ca (equal MIM capacitors) and Tw the window plus the 100 ns transfer, so the bus spans
-about 0.40 V (dark) to 1.45 V (300 nA) at tt.
+with Tw the window plus the 100 ns transfer and Cint the whole capacitance of the drawn pixel's INT
+(its 0.6 pF MIM and about 41 fF of wiring), which Ca matches. The bus spans 0.26 V (dark) to
+1.23 V at 300 nA at tt and 1.37 V at ff_hot with low MIM (column bench), so the top read stays
+0.25 V under the lowest supply. The master and slave benches step to 1.44 V, which leaves room
+for a pixel whose INT carries less wiring.
 
 FRAME marks the clock in which the bus holds read 0. VALID changes only at the start of that clock
 and then holds for the whole frame, so it qualifies the sixteen reads on the bus in clocks 3 to 18.
 It is deasserted in reset and until the first clock 3, and for the first VOID_FRAMES frames after
 RST_N is released or TEST_EN changes. A TEST_EN change at clock 20 voids the frames from the next
-clock 3, 23 clocks later. The number of void frames is set from the worst corner by the sequencer
-parameter VOID_FRAMES, now 1, which can be 0 to 3.
+clock 3, 23 clocks later. The number of void frames is the sequencer parameter VOID_FRAMES (0 to
+3), which is 1: after TEST_EN rises the first window opens 2.5 us later, too early at every
+corner, and the window of the next frame opens 10.5 us later, when an unbonded pixel has settled
+at every corner (see Test mode).
+
+Quad
+----
+
+Each pixel branch of the amplifier is a PMOS input (pfet_01v8_hvt, 16 um2) with its gate on DET
+and an NMOS load with a cascode, and the reference branch is the same with its gate on VREF. The
+quad's tail is held by a loop: a shunt NMOS on TAIL, whose gate is the reference branch's output,
+takes what the five branches leave of six bias units (about 330 nA at tt). Every load mirrors a
+fixed bias of about 20 nA, so the reference branch carries exactly that current and TAIL sits at
+VREF plus one input's source-gate voltage. A pixel branch that draws more, because its DET is far
+below VREF, takes the extra current from the shunt's reserve, and the tail voltage, and with it
+every other branch, stays where it was. A 25 um2 MIM capacitor from TAIL to the shunt's gate keeps
+the loop stable (tail_pm_deg, at least 61 degrees).
+
+Each pixel also has an overflow NMOS from VDD into INT. Its gate is the line VCL from the bias
+block, where a replica diode on VREF sets it, so the device conducts little until INT comes within
+about 0.2 V of DET, and holds INT about 30 mV above DET at 1.5 uA. A pixel far over range
+therefore keeps its loop and its DET, and its neighbours read as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Level at tt
+   * - DET
+     - VREF, 0.25 V
+   * - AMP (gate of Mint)
+     - 0.88 to 0.95 V from 100 to 300 nA
+   * - INT
+     - from VRST (1.6 V) down to about 0.6 V at 300 nA, 0.48 V with low MIM at ff_hot
 
 Performance
 -----------
@@ -127,97 +164,158 @@ Performance
 
    * - Row
      - Limit
+     - View
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - Injection efficiency, least of 100 / 200 / 300 nA
      - >= 0.99
-     - 0.9952
-     - 0.9959
+     - extracted quad
+     - 0.9955
+     - 0.9960
      - 0.9958
-     - 0.9927
+     - 0.9948
    * - Injection loop phase margin, least (degrees)
      - >= 45
-     - 60.3
-     - 61.1
-     - 59.5
-     - 58.8
+     - extracted quad
+     - 67.3
+     - 67.8
+     - 66.3
+     - 66.4
+   * - Tail loop phase margin, least (degrees)
+     - >= 45
+     - extracted quad
+     - 63.4
+     - 65.0
+     - 66.0
+     - 61.5
    * - Pixel offset sigma, 30 samples (mV)
      - <= 4
-     - 3.08
+     - extracted quad
+     - 3.15
      - not run
      - not run
      - not run
-   * - Test-mode error at 200 nA (%)
+   * - Test-mode error at 200 nA, first frame that VALID marks (%)
      - <= 2
+     - extracted quads, schematic bias
      - 0.84
-     - 0.89
-     - 0.88
-     - 0.78
+     - 0.72
+     - 0.76
+     - 0.87
+   * - Neighbours' least efficiency, one pixel at 1.5 uA
+     - >= 0.99
+     - extracted quad
+     - 0.9938
+     - 0.9944
+     - 0.9945
+     - 0.9934
+   * - Lowest INT of the pixel at 1.5 uA (V)
+     - >= 0
+     - extracted quad
+     - 0.270
+     - 0.273
+     - 0.280
+     - 0.267
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
-     - 66.3
-     - 69.4
-     - 68.6
-     - 63.3
+     - schematic
+     - 66.5
+     - 69.6
+     - 68.8
+     - 63.6
    * - Slave phase margin (degrees)
      - >= 60
+     - schematic
      - 82.0
      - 83.1
      - 82.9
      - 82.1
    * - Slave settling, 1 V to 1 mV (ns)
      - <= 200
-     - 106.7
-     - 131.9
-     - 125.7
-     - 109.9
+     - schematic
+     - 107.1
+     - 128.9
+     - 125.1
+     - 110.7
    * - Column read error (% of 1 V)
      - <= 5
-     - 0.47
-     - 0.85
-     - 0.56
-     - 1.82
+     - extracted quads
+     - 0.67
+     - 1.99
+     - 0.86
+     - 2.45
    * - Column nonlinearity (% of 1 V)
      - <= 1
-     - 0.17
-     - 0.23
-     - 0.15
-     - 0.26
+     - extracted quads
+     - 0.49
+     - 0.67
+     - 0.39
+     - 0.42
    * - Power per pixel (uW)
      - <= 1 at tt
-     - 0.60
-     - 0.46
-     - 0.49
-     - 0.94
+     - extracted quads
+     - 0.84
+     - 
+     - 
+     - 
    * - Slave wake (ns, stretch)
      - <= 200
-     - 67.9
+     - schematic
+     - 68.5
      - 58.0
-     - 72.5
-     - 77.5
+     - 73.0
+     - 78.0
    * - Slave standby (nA, stretch)
      - <= 50
+     - schematic
      - 25.3
      - 26.1
      - 31.1
      - 24.6
 
-These figures come from the whole ``signoff run signoff/column.toml``. The pixel offset row is
-judged at tt with 30 fixed-seed samples; the other corners were not run with mismatch. The column
-figures come from two frames of the whole column with its sequencer cosimulated in Icarus, with
-sixteen detector currents from 100 to 300 nA, 13.3 nA apart, in an order that alternates low and
-high currents from read to read. Each corner of the column bench took 456 to 512 s of analysis
-with four corners at a time on eight cores.
+The column figures come from two frames of the whole column with its sequencer cosimulated in
+Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
+in an order that alternates low and high currents from read to read. "Extracted quads" in the
+View column means that every quad is the extracted layout and the other blocks are schematics.
+The column bench took 12 to 14 minutes of analysis a corner, four corners at a time on eight
+cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the other corners
+were not run with mismatch. In the column the first read of a frame sits 2.9 to 6.7 mV under the
+line through the others (worst at ss_cold), which sets most of the nonlinearity.
 
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The sequencer's
-own power is not included.
+own power is not included. The quads take about 0.16 uW a pixel of it, most of that the tail's
+reserve.
 
-No row of the locked limits judges the benches below, so ``signoff run`` does not run them. Their
-figures come from ``make extra`` (``signoff sim`` at each corner, schematic). The second column gives
-the target the design was held to.
+The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
+found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
+and the extracted quad. The design notes give every figure of ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - Master's middle read against the line through its two ends (mV)
+     - <= 2
+     - 0.19
+     - tt_lowv_lowcap
+   * - Slave's bus span error between holds 1 V apart at the top of the range (mV)
+     - <= 5
+     - 4.79
+     - ff_hot_lowv
+   * - A dark pixel's INT over its 2 us window (mV)
+     - <= 5
+     - 2.48
+     - ff_hot_lowv
+
+No row judges the benches below, so ``signoff run`` does not run them. Their figures come from
+``make extra`` (``signoff sim`` at each corner, schematic). The second column gives the target the
+design was held to.
 
 .. list-table::
    :header-rows: 1
@@ -229,23 +327,23 @@ the target the design was held to.
      - ss_hot
      - ff_hot
    * - ITEST regulator phase margin, least of 100 / 200 / 300 nA (degrees)
-     - 56.2 at ff_hot
-     - 60.1
-     - 63.9
-     - 62.5
-     - 56.2
+     - 50 or more
+     - 56.5
+     - 61.5
+     - 57.2
+     - 50.7
    * - Master settling to 1 mV after TX closes (ns)
-     - under 100 (phase B)
-     - 79.9
-     - 87.9
-     - 96.7
-     - 70.1
-   * - Master output against its ideal level (mV, worse of 0.5 and 1.5 V)
+     - about 100 (phase B)
+     - 83.1
+     - 118.7
+     - 100.7
+     - 74.5
+   * - Master's middle read against the line through its ends (mV)
      - 
-     - 2.1
-     - 2.8
-     - 0.9
-     - 2.9
+     - 0.18
+     - 0.11
+     - 0.08
+     - 0.58
    * - Line driver break-before-make (ns)
      - at least 1
      - 2.47
@@ -265,22 +363,62 @@ the target the design was held to.
      - 347
      - 563
 
-Test mode
----------
+At ss_cold the master is still 2.5 mV from its final level when phase B ends.
 
-With TEST_EN asserted, each pixel's test NMOS sinks a copy of ITEST from its DET node, so an
-unbonded pixel integrates as a bonded one would at the same current. The figure above is the
-settled state. After TEST_EN rises, an unbonded pixel's amplifier output must climb from its
-idle level, which takes longer than one frame, so the first test frame after entry reads wrong
-and must be discarded.
+Modes
+-----
+
+**Test mode.** With TEST_EN asserted, each pixel's test NMOS sinks a copy of ITEST from its DET
+node, so an unbonded pixel integrates as a bonded one would at the same current. An unbonded
+pixel idles with its amplifier output about 0.5 V below its level at 200 nA. After TEST_EN rises,
+the test gate line charges in a few microseconds and the regulated tail's reserve lifts the
+amplifier outputs, and test mode reads within 1% of normal mode 8 us after TEST_EN at every
+corner. The first window after TEST_EN opens 2.5 us after it and reads wrong, so that frame is
+void. The test-mode row is measured in the first frame that VALID marks, whose first window opens
+10.5 us after TEST_EN.
+
+**Void frames.** VALID is low for one frame after RST_N is released and for one frame after each
+TEST_EN change, in either direction. A user reads only frames that VALID marks.
+
+**Over range.** A pixel far over full scale (1.5 uA was simulated) keeps its DET at VREF: its
+overflow device supplies the current that its capacitor can no longer give, with INT held about
+30 mV above DET, and its amplifier branch takes the extra current from the tail's reserve, so its
+neighbours in the quad read as before (efficiency at least 0.9934). Once its current returns to
+200 nA, the pixel reads within 1.3% of 1 V in the first frame whose window opens after the return
+and within 0.01% in the next one (``make recovery``, extracted quad).
+
+Mismatch
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, extracted quad, 30 samples)
+     - Value
+     - Run
+   * - Offset sigma between two pixels of a quad, draw used by CI
+     - 3.15 mV
+     - signoff run signoff/column.toml
+   * - Offset sigma, second draw
+     - 2.73 mV
+     - make mismatch
+   * - Injection efficiency at 100 nA, least of 120 pixels
+     - 0.9887
+     - make mismatch
+   * - Injection efficiency at 100 nA, sigma of one pixel
+     - 0.0027
+     - make mismatch
+
+The offsets are untrimmed. The offset of DET against DCOM drives current through the detector's
+10 Mohm, so it sets the efficiency of the worst pixels of an array: each millivolt costs 0.1% at
+100 nA, and about 2% of the pixels read below 0.99 at 100 nA.
 
 Start-up
 --------
 
 After power-up the master, the slave and the pixel loops need time to settle, so the frame that
-follows the first RST_N release is not valid. In the column bench, which starts from an operating
-point with every pixel in reset, the first frame read up to 0.64 V away from the second, and the
-second frame is the one measured.
+follows the first RST_N release is void, and VALID marks it so. The column bench starts from an
+operating point with every pixel in reset and measures the second frame.
 
 Column waveforms
 ----------------

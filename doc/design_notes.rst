@@ -122,6 +122,11 @@ at ff_hot in the first whole run, four benches at a time on eight cores, and 494
 at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and 0.757% with the
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
+With the four quads extracted (about 740 fF of wiring capacitance each) the bench takes 12 to 14
+minutes of analysis a corner, over the plan's 10, and the whole ``signoff run`` of the three
+configurations about 14 minutes on eight cores. The quad's own benches stay under a minute, and
+test_mode, which cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
+
 Bias kick at wake and sleep
 ---------------------------
 
@@ -221,10 +226,13 @@ With VCOL at 0.95 V and VRST at 1.5 V the 300 nA read with low MIM must reach ab
 master's output and on the bus. At the crossings of 1.62 V with low capacitors, and at ff and
 70 C with 1.62 V, master_step read 19.0 mV and slave_step 19.5 to 31.4 mV off their held levels
 at the top of the range (``signoff sim signoff/crossings.toml master_step slave_step --at
-vcol=0.95 --at vhigh=1.58``, schematic). The output range is now 0.26 to 1.44 V (VCOL 0.93 V,
-VRST 1.6 V), the master and slave benches step between the ends of the specified range (100 nA
-with high MIM, 300 nA with low MIM), and the crossings configuration holds the error of that span
-to 5 mV: 2.1 mV on the master and 4.8 mV on the slave at worst (ff_hot_lowv).
+vcol=0.95 --at vhigh=1.58``, schematic). The output range is now 0.26 V to 1.44 V at most (VCOL
+0.93 V, VRST 1.6 V; 1.37 V at the top in the column with the drawn pixel, below), and the master and slave benches step between the ends of the specified range
+(100 nA with high MIM, 300 nA with low MIM). The crossings configuration holds two figures that
+clipping moves and offset or gain do not: the master's middle read (200 nA) against the line
+through its two end reads, within 2 mV, and the slave's bus span between holds 1 V apart at the
+top of the range, within 5 mV because its flip-around gain is one by construction. With the old
+range the master's figure read 8.0 mV at ff_hot_lowv. Now they read 0.19 mV and 4.8 mV at worst.
 
 A bright pixel takes the tail
 -----------------------------
@@ -308,11 +316,11 @@ at ff_hot_lowv; nothing else failed.
      - 0.86
      - 0.80
      - 0.77
-   * - Master settling (ns) / span error (mV)
-     - 84.3 / 1.15
-     - 62.5 / 0.81
-     - 79.3 / 2.11
-     - 95.5 / 0.29
+   * - Master settling (ns) / middle read against the ends (mV)
+     - 92.1 / 0.12
+     - 61.1 / 0.19
+     - 79.7 / 0.11
+     - 95.9 / 0.11
    * - Master phase margin (degrees)
      - 64.7
      - 63.2
@@ -366,3 +374,28 @@ signoff renames a probe of a net inside a cell, such as v(xdut.x1.int), to the e
 where the cell is instantiated by the deck itself, but not where it sits inside the column
 subcircuit. The column bench therefore probes the extracted names (v(xcol.xq0.x1_int)) and needs
 the layout, which every configuration now gives the quad.
+
+The drawn pixel's integration node
+----------------------------------
+
+The extracted quad carries about 41 fF of wiring on each INT (31 fF of it to VSS, 5.8 fF to its
+own DET under the detector contact) besides the 0.6 pF MIM, so each pixel's charge landed on a
+master feedback capacitor sized for the MIM alone and the column read 8% high at ff_hot: read
+error 5.05% of 1 V (``signoff sim signoff/column.toml column --corner ff_hot``, extracted quad).
+Ca is now 17.8 um square, the MIM plus that wiring, and the master benches give their stand-in
+pixel the same 41 fF. The wiring does not follow the MIM's corners, so the ratio moves by about
+0.7% between high and low capacitors. The column then read 2.45% at ff_hot and 0.67% at tt.
+
+First read of a frame
+---------------------
+
+In the column the first read of each frame (read 0, 100 nA) sits 2.9 mV (tt) to 6.7 mV (ss_cold)
+under the line through the other fifteen, which sets most of the nonlinearity (0.67% at ss_cold,
+limit 1%). The read's INT swing is short by about the same amount, so the pixel integrates less
+charge, and the readout is not the cause. A run with the quad's inner nodes saved (column bench
+at ss_cold, extracted quads) shows NREF, the bias that every load mirrors, falling by about
+1.5 mV when CW rises in clock 1, 0.3 us before read 0 is transferred, and recovering over about a
+microsecond. A step of the loads' bias moves every DET together, and a pixel whose window ends
+before the step has died away keeps the change on its detector's 1 pF. The path from the
+master's and slave's wake into NREF was not found, and the case is left as it is with the rows
+met.

@@ -406,8 +406,8 @@ def transistor(element, netlist, polarity="n"):
     return None
 
 
-def split(text, pixel, cell="quad", source="Vloop"):
-    """The copy of text with pixel's loop broken, and a dict of what was done."""
+def open_quad(text, cell, source):
+    """The netlist, its quad flattened, and each net's spelling by its lower-case name."""
     if not re.fullmatch(r"[vV]\w*", source):
         raise SplitError(f"source name {source} must start with V")
     netlist = Netlist(text)
@@ -417,12 +417,16 @@ def split(text, pixel, cell="quad", source="Vloop"):
     elements, names = netlist.flat(quad)
     if source.lower() in names:
         raise SplitError(f".subckt {quad.name} already holds an element named {source}")
-
-    # pixel's nets
     spelling = {}
     for element in elements:
         for node in element.nets():
             spelling.setdefault(node.lower(), node)
+    return netlist, quad, elements, spelling
+
+
+def split(text, pixel, cell="quad", source="Vloop"):
+    """The copy of text with pixel's loop broken, and a dict of what was done."""
+    netlist, quad, elements, spelling = open_quad(text, cell, source)
     amp, integrator, detector = f"x{pixel}_amp", f"x{pixel}_int", f"det{pixel}"
     missing = [name for name in (f"x{pixel}_AMP", f"x{pixel}_INT", f"DET{pixel}") if name.lower() not in spelling]
     if missing:
@@ -470,19 +474,7 @@ def split(text, pixel, cell="quad", source="Vloop"):
 
 def split_tail(text, cell="quad", source="Vtail"):
     """The copy of text with the tail regulator's loop broken at the drain of the reference input."""
-    if not re.fullmatch(r"[vV]\w*", source):
-        raise SplitError(f"source name {source} must start with V")
-    netlist = Netlist(text)
-    quad = netlist.subckts.get(cell.lower())
-    if quad is None:
-        raise SplitError(f"no .subckt {cell} in the netlist")
-    elements, names = netlist.flat(quad)
-    if source.lower() in names:
-        raise SplitError(f".subckt {quad.name} already holds an element named {source}")
-    spelling = {}
-    for element in elements:
-        for node in element.nets():
-            spelling.setdefault(node.lower(), node)
+    netlist, quad, elements, spelling = open_quad(text, cell, source)
     missing = [name for name in ("VREF", "TAIL") if name.lower() not in spelling]
     if missing:
         raise SplitError(f"no net {' or '.join(missing)} in .subckt {quad.name}")

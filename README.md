@@ -14,36 +14,46 @@ synthesisable SystemVerilog sequencer drives the switches through transistor lin
                   +-- test NMOS (ITEST mirror)  (Ca, MRST)
                   +-- branch of the quad's five-branch amplifier (reference branch on VREF)
 
- CLK, RST_N, TEST_REQ -- sequencer -- 40 line drivers -- RST, TX, MRST, TRACK, SEL, CS, CW, TEST_EN
- IBIAS, ITEST -- bias -- PBQ (quad tails), IBIAS line (master and slave), TGATE (test gates)
+ CLK, RST_N, TEST_REQ -- sequencer -- 42 line drivers -- RST, TX, MRST, TRACK, SEL, CS, CW, TEST_EN,
+                                                            FRAME and VALID (pins)
+ IBIAS, ITEST -- bias -- PBQ (quad tails), NB (master and slave), TGATE (test gates), VCL (overflow)
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), simulated by the
-whole `signoff run signoff/column.toml` at the four corners of the locked limits file (tt,
-ss_cold, ss_hot, ff_hot). The run leaves its table in build/signoff/column/spec/table.md, and
+The quad is drawn in Magic and every figure that involves it comes from its extracted layout. The
+master, slave, bias block and line drivers are simulated from their schematics. The figures come
+from the whole `signoff run signoff/column.toml` at the four corners of the locked limits file
+(tt, ss_cold, ss_hot, ff_hot), which leaves its table in build/signoff/column/spec/table.md;
 doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
 signoff/pending.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| Injection efficiency | >= 0.99 | 0.9927 | ff_hot, 300 nA |
-| Linearity | <= 1% of 1 V | 0.26% | ff_hot |
-| Pixel offset (sigma, 30 samples) | <= 4 mV | 3.08 mV | tt |
-| Test mode | <= 2% | 0.89% | ss_cold |
-| Slave settling, 1 V to 1 mV | <= 200 ns | 131.9 ns | ss_cold |
-| Power per pixel | <= 1 uW | 0.60 uW | tt |
-| Injection loop phase margin | >= 45 degrees | 58.8 | ff_hot, 100 nA |
-| Master phase margin | >= 60 degrees | 63.3 | ff_hot |
-| Slave phase margin | >= 60 degrees | 82.0 | tt |
-| Column read error, tt | <= 5% of 1 V | 0.47% | tt |
-| Column read error, every corner | <= 5% of 1 V | 1.82% | ff_hot |
-| Model against transistors | <= 1% of 1 V | not built | |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | Icarus |
-| Sequencer slack and routing | >= 0 ns, 0 | not built | |
-| Slave wake (stretch) | <= 200 ns | 77.5 ns | ff_hot |
-| Slave standby (stretch) | <= 50 nA | 31.1 nA | ss_hot |
+| Row | Limit | Worst | View | Where |
+|---|---|---|---|---|
+| Injection efficiency | >= 0.99 | 0.9948 | extracted quad | ff_hot, 100 nA |
+| Linearity | <= 1% of 1 V | 0.67% | extracted quads | ss_cold |
+| Pixel offset (sigma, 30 samples) | <= 4 mV | 3.15 mV | extracted quad | tt |
+| Test mode, first frame that VALID marks | <= 2% | 0.87% | extracted quads | ff_hot |
+| Slave settling, 1 V to 1 mV | <= 200 ns | 128.9 ns | schematic | ss_cold |
+| Power per pixel | <= 1 uW | 0.84 uW | extracted quads | tt |
+| Injection loop phase margin | >= 45 degrees | 66.3 | extracted quad | ss_hot, 100 nA |
+| Master phase margin | >= 60 degrees | 63.6 | schematic | ff_hot |
+| Slave phase margin | >= 60 degrees | 82.0 | schematic | tt |
+| Column read error, tt | <= 5% of 1 V | 0.67% | extracted quads | tt |
+| Column read error, every corner | <= 5% of 1 V | 2.45% | extracted quads | ff_hot |
+| Model against transistors | <= 1% of 1 V | not built | | |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | RTL in Icarus | |
+| Sequencer slack and routing | >= 0 ns, 0 | not built | | |
+| Slave wake (stretch) | <= 200 ns | 78.0 ns | schematic | ff_hot |
+| Slave standby (stretch) | <= 50 nA | 31.1 nA | schematic | ss_hot |
+
+The project holds rows of its own as well. In signoff/column.toml: the neighbours of a pixel at
+1.5 uA read an efficiency of 0.9934 at least (limit 0.99), that pixel's INT stays at 0.267 V or
+above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of phase margin at
+least (limit 45), all on the extracted quad. signoff/crossings.toml holds three cases found at the
+crossings of the supply, temperature and capacitor ranges (its own corners), and
+signoff/quad.toml the quad's DRC, LVS and its efficiency row on the extracted layout (60 um x
+60 um at a 30 um pixel pitch). Both end in `SIGNOFF PASS`.
 
 ## Set-up and use
 
@@ -56,21 +66,32 @@ list.
 
 ```
 make column     # the column bench at the typical corner, and doc/column_tt.png
-make test       # unit tests of the measurements, then signoff run signoff/column.toml
+make test       # unit tests, then signoff run on signoff/column.toml, quad.toml and crossings.toml
 ```
 
-`make extra` runs the benches that no row judges (the ITEST regulator's loop, the master's
-phase-B step and the line driver) at every corner. CI does not run it.
+The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
+a quad. CI runs `bash .ci/run`, which installs what it needs and runs `make test`; a whole run
+took about 14 minutes of which the column bench is 13. Targets outside CI, each with its results
+in doc/design_notes.rst:
+
+| Target | Runs |
+|---|---|
+| `make extra` | the ITEST regulator's loop, the master's phase-B step and the line driver at every corner |
+| `make crossings` | each block's shortest bench at the four crossings of signoff/crossings.toml |
+| `make mismatch` | the offset with a second draw of 30 samples, the efficiency spread at 100 nA |
+| `make recovery` | a pixel back at 200 nA after 1.5 uA, read in the two frames after |
+| `make layout_png` | doc/quad_layout.png from the drawn quad |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: pixel (inside quad), quad, bias, master, slave, line_driver |
+| layout/ | quad.tcl, the Magic script that draws the quad |
 | spice/ | column.spice, the column as a SPICE subcircuit above the leaf cells |
 | rtl/ | sequencer.sv |
 | benches/ | ngspice decks, one per bench, the detector model, the sequencer's cosimulation wrapper and bench |
-| measure/ | the arithmetic that turns a bench's waveforms into figures |
-| tests/ | tests of that arithmetic |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| measure/ | the arithmetic that turns a bench's waveforms into figures, and the split of the quad's loops |
+| tests/ | tests of that arithmetic and of the loop split, the planted faults (tests/faults) |
+| signoff/ | the sign-off configurations (column, quad, crossings), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
