@@ -104,9 +104,12 @@ print pixel_top_mv pixel_mid_mv pixel_dim_mv
 print master_pixel_mv
 
 * the middle read against the line through the two ends: offset and gain drop out, clipping at
-* either end of the range does not
-let master_bow_mv = abs(pixel_mid_mv - (pixel_top_mv * (int_dim_start - int_mid_start)
+* either end of the range does not; printed as 1 V unless the output spans its ends within 10%,
+* so a dead master fails
+let bow_mv = abs(pixel_mid_mv - (pixel_top_mv * (int_dim_start - int_mid_start)
 + + pixel_dim_mv * (int_mid_start - int_top_start)) / (int_dim_start - int_top_start))
+let spans = abs((final_top - final_dim) / (int_dim_start - int_top_start) - 1) lt 0.1
+let master_bow_mv = spans * bow_mv + (1 - spans) * 1000
 print master_bow_mv
 .endc
 .end

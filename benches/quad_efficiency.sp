@@ -83,8 +83,10 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 .meas tran efficiency_min param='integrating ? min(min(efficiency_1, efficiency_2), min(efficiency_3, efficiency_4)) : 0'
 .meas tran det_offset_mv param='1000 * (det1_start - dcom_start)'
 
-* INT's change over the window, which a dark pixel (iph near zero) shows as leakage
-.meas tran int_drift_mv param='1000 * abs(int1_start - int1_end)'
+* INT's change over the window, which a dark pixel (iph near zero) shows as leakage; printed as
+* 1 V unless the reset set INT to VRST and the loop holds DET, so a dead pixel fails
+.meas tran held param='abs(int1_start - vrst) < 0.05 && abs(det1_start - dcom_start) < 0.02'
+.meas tran int_drift_mv param='held ? 1000 * abs(int1_start - int1_end) : 1000'
 
 .control
 set num_threads=1

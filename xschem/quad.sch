@@ -78,7 +78,7 @@ C {lab_pin.sym} 320 1270 0 0 {name=l112 lab=TAIL}
 C {lab_pin.sym} 320 1330 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} 280 1300 0 0 {name=l114 lab=X}
 C {lab_pin.sym} 320 1300 0 0 {name=l115 lab=VSS}
-T {holds TAIL: takes the tail current that the branches leave, so a branch that draws more takes it from here} 260 1360 0 0 0.2 0.2 {}
+T {holds TAIL: takes the tail current that the branches leave, so a branch that draws more takes it from here. Long, so its gate X sits near 0.5 V, above what the cascoded load under it needs} 260 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mtail L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l116 lab=VDD}
 C {lab_pin.sym} 620 530 0 0 {name=l117 lab=TAIL}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 920 1300 0 0 {name=l131 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=Cmx W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l132 lab=TAIL}
 C {lab_pin.sym} 300 930 0 0 {name=l133 lab=X}
-T {Miller capacitor of the TAIL regulator, 63 degrees at ff_hot} 260 960 0 0 0.2 0.2 {}
+T {Miller capacitor of the TAIL regulator, about 61 degrees at ff_hot} 260 960 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=DET1}
