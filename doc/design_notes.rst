@@ -123,8 +123,8 @@ at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench takes 12 to 14
-minutes of analysis a corner, over the plan's 10, and the whole ``signoff run`` of the three
-configurations about 14 minutes on eight cores. The quad's own benches stay under a minute, and
+minutes of analysis a corner, over the plan's 10, and ``bash .ci/run`` on a clean clone, with
+the three configurations and the unit tests, 16 minutes on eight cores. The quad's own benches stay under a minute, and
 test_mode, which cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
 Bias kick at wake and sleep
