@@ -71,8 +71,8 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs and runs `make test`; a whole CI run
-on a clean clone took 16 minutes on eight cores, of which the column bench is about 14. Targets outside CI, each with its results
-in doc/design_notes.rst:
+on a clean clone took 16 minutes on eight cores, of which the column bench is about 14. Targets
+outside CI, each with its results in doc/design_notes.rst:
 
 | Target | Runs |
 |---|---|
