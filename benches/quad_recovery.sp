@@ -50,8 +50,11 @@ xdut vdd vss det1 det2 det3 det4 col vrst vref tgate rst_b1 rst_b2 rst_b3 rst_b4
 .meas tran b2_end find v(xdut.x2.int) at={trel2 + 2 * frame + tint}
 .meas tran r2_start find v(xdut.x4.int) at={trel4 + 2 * frame}
 .meas tran r2_end find v(xdut.x4.int) at={trel4 + 2 * frame + tint}
-.meas tran read_error_1_pct param='100 * abs((b1_start - b1_end) - (r1_start - r1_end))'
-.meas tran read_error_2_pct param='100 * abs((b2_start - b2_end) - (r2_start - r2_end))'
+* pixel 4 must integrate about iph x tint on its 0.6 pF (within 30%), or both errors are printed as
+* 100% so a dead quad does not read as recovered
+.meas tran integrating param='abs((r2_start - r2_end) * 0.6p / (iback * tint) - 1) < 0.3'
+.meas tran read_error_1_pct param='integrating ? 100 * abs((b1_start - b1_end) - (r1_start - r1_end)) : 100'
+.meas tran read_error_2_pct param='integrating ? 100 * abs((b2_start - b2_end) - (r2_start - r2_end)) : 100'
 
 .control
 set num_threads=1

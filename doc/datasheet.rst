@@ -132,7 +132,7 @@ Quad
 Each pixel branch of the amplifier is a PMOS input (pfet_01v8_hvt, 16 um2) with its gate on DET
 and an NMOS load with a cascode, and the reference branch is the same with its gate on VREF. The
 quad's tail is held by a loop: a shunt NMOS on TAIL, whose gate is the reference branch's output,
-takes what the five branches leave of six bias units (about 330 nA at tt). Every load mirrors a
+takes what the five branches leave of six bias units. Every load mirrors a
 fixed bias of about 20 nA, so the reference branch carries exactly that current and TAIL sits at
 VREF plus one input's source-gate voltage. A pixel branch that draws more, because its DET is far
 below VREF, takes the extra current from the shunt's reserve, and the tail voltage, and with it
@@ -141,20 +141,12 @@ the loop stable (tail_pm_deg, at least 61 degrees).
 
 Each pixel also has an overflow NMOS from VDD into INT. Its gate is the line VCL from the bias
 block, where a replica diode on VREF sets it, so the device conducts little until INT comes within
-about 0.2 V of DET, and holds INT about 30 mV above DET at 1.5 uA. A pixel far over range
+about 0.2 V of DET, and holds INT 20 to 30 mV above DET at 1.5 uA (quad_overrange). A pixel far over range
 therefore keeps its loop and its DET, and its neighbours read as before.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Node
-     - Level at tt
-   * - DET
-     - VREF, 0.25 V
-   * - AMP (gate of Mint)
-     - 0.88 to 0.95 V from 100 to 300 nA
-   * - INT
-     - from VRST (1.6 V) down to about 0.6 V at 300 nA, 0.48 V with low MIM at ff_hot
+At the end of a 300 nA window INT sits at 0.67 V at tt, 0.76 V at ss_cold and 0.55 V at ff_hot
+(low MIM), from VRST = 1.6 V (quad_efficiency, extracted quad). At tt the tail carries 325 nA,
+of which the shunt takes 226 nA, and the loads' bias 20 nA (operating point, schematic quad).
 
 Performance
 -----------
@@ -286,8 +278,8 @@ line through the others (worst at ss_cold), which sets most of the nonlinearity.
 
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The sequencer's
-own power is not included. The quads take about 0.16 uW a pixel of it, most of that the tail's
-reserve.
+own power is not included. By the quad's operating point (schematic, tt) the quads take about
+0.16 uW a pixel of it, most of that the tail's reserve.
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
 found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
@@ -426,7 +418,7 @@ Column waveforms
 .. image:: column_tt.png
 
 The bus and the integration node of read 1 (300 nA) over the last frame of the column bench at
-tt (``make column``; schematic).
+tt (``make column``; extracted quads, master, slave and bias from their schematics).
 
 Layout of the quad
 ------------------

@@ -238,7 +238,8 @@ A bright pixel takes the tail
 -----------------------------
 
 quad_overrange puts one pixel at 1.5 uA, read after one neighbour and before two, with the windows
-four clocks apart. On the landed quad its neighbours read efficiencies of 0.975 to 1.098 and its
+four clocks apart. The figures in this entry come from the quad's schematic while it was being
+designed; the final ones, on the extracted quad, are in the datasheet. On the landed quad its neighbours read efficiencies of 0.975 to 1.098 and its
 INT fell to -0.49 V at ss_cold. Once INT reached DET, Mint left saturation, DET fell and the
 bright branch took most of the shared tail, and at its reset Mint pulled DET up by 0.2 V and its
 branch let go of the tail. Each time the other branches' currents moved by tens of percent while
@@ -269,11 +270,13 @@ The transfer gate at 1.62 V
 ---------------------------
 
 With VRST at 1.6 V the transfer gate's low-Vt PMOS (L=0.35) has its source 20 mV under its gate
-while the pixel integrates, and at ff and 70 C with 1.62 V it leaked about 24 nA from INT to COL:
+while the pixel integrates, and at ff and 70 C with 1.62 V it leaked about 24 nA from INT to COL
+(quad_efficiency at 1 pA, schematic):
 a dark pixel's INT fell 80 mV in its 2 us window (16 mV with VRST at 1.5 V). A regular-Vt PMOS
 stopped the leak but was too weak to finish the transfer at ss_cold (48.6 mV short on
 master_step), and an NMOS alone was weaker still. The PMOS is now low-Vt with L=1 and W=2.8, the
-same on-resistance with less leakage: the dark pixel's INT moves 3.2 mV at ff_hot_lowv. The
+same on-resistance with less leakage: the dark pixel's INT moves 3.2 mV at ff_hot_lowv on the
+schematic and 2.5 mV on the extracted quad. The
 crossings configuration keeps this as the row dark_pixel_leakage. The master benches stand in for
 the pixel's transfer gate with their own devices, which now follow the pixel's.
 

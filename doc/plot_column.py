@@ -25,7 +25,7 @@ def main(table_path, image_path, pixel=1):
     axes[1].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("column bench at tt, schematic", fontsize=10)
+    figure.suptitle("column bench at tt, extracted quads", fontsize=10)
     figure.tight_layout()
     figure.savefig(image_path, dpi=110)
 
