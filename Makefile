@@ -37,9 +37,10 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv benches/cosim/sequencer_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
 
-build/rtl/sequencer_tb.vvp: rtl/sequencer.sv benches/sequencer_tb.sv
+build/rtl/sequencer_tb.vvp: rtl/sequencer.sv model/column.sv benches/column_tb.sv benches/sequencer_tb.sv \
+  benches/column_signals.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ -s sequencer_tb $^
+	iverilog -g2012 -Wall -I benches -o $@ -s sequencer_tb $(filter %.sv,$^)
 
 column: deps netlists sequencer
 	signoff sim signoff/column.toml column --corner tt
@@ -83,6 +84,47 @@ layout:
 
 layout_png: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/quad.gds doc/quad_layout.png
+
+# datasheet pictures: one frame of the sequencer, and the quad's efficiency against current
+.PHONY: timing_png efficiency_png noise
+DUMP := build/rtl
+
+timing_png: deps
+	@mkdir -p $(DUMP)
+	iverilog -g2012 -Wall -o $(DUMP)/sequencer_dump.vvp -s sequencer_dump rtl/sequencer.sv benches/sequencer_dump.sv
+	vvp -n $(DUMP)/sequencer_dump.vvp +vcd=$(DUMP)/sequencer_dump.vcd
+	PYTHONPATH=. python3 doc/plot_timing.py $(DUMP)/sequencer_dump.vcd doc/timing.png
+
+efficiency_png: deps netlists layout
+	signoff sim signoff/column.toml quad_efficiency --corner tt,ss_cold,ss_hot,ff_hot \
+	  --at iph=50n,75n,100n,150n,200n,250n,300n,350n --out build/efficiency -j 2
+	PYTHONPATH=. python3 doc/plot_efficiency.py build/efficiency doc/efficiency.png
+
+# the column's power by block at tt, each group of blocks on its own supply in a copy of the column
+.PHONY: power
+power: deps netlists sequencer layout
+	signoff sim signoff/column.toml column_power --corner tt --out build/power -j 1
+
+# the sequencer through the stock OpenROAD flow: slack, routing and power
+.PHONY: flow
+flow: deps
+	signoff sim signoff/column.toml sequencer_flow --out build/flow -j 2
+
+# the model's long records at each corner, with the parameters model_match derives there
+.PHONY: records transfer_png
+records: deps netlists layout
+	signoff sim signoff/column.toml model_match --corner tt,ss_cold,ss_hot,ff_hot --out build/records/params -j 4
+	python3 -m measure.records build/records/params build/records
+
+# the model's transfer at each corner with the column bench's reads at tt (make column first)
+transfer_png: deps
+	PYTHONPATH=. python3 doc/plot_transfer.py build/records $(RUN) doc/transfer.png
+
+# read noise at INT from .noise runs, contribution by contribution, at every CI corner
+noise: deps netlists layout
+	signoff sim signoff/column.toml noise_quad noise_master noise_slave --corner tt,ss_cold,ss_hot,ff_hot \
+	  --out build/noise -j 2
+	python3 -m measure.noise table build/noise
 
 unit: deps
 	python3 -m pytest -q tests

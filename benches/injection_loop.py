@@ -4,15 +4,14 @@ benches/injection_loop.sp in $SIGNOFF_DIR, and measured by measure/loop.py.
 """
 
 import os
-import re
 import string
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import loop, split  # noqa: E402
+from measure.bench import BenchError, existing, read, setting, signoff_files, simulate, write  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "injection_loop.sp")
 LIB = os.path.join(ROOT, "benches", "lib")
@@ -20,52 +19,6 @@ PIXELS = (1, 2, 3, 4)
 BENCH_NETS = {"vdd", "vss", "det1", "det2", "det3", "det4", "col", "vrst", "vref", "tgate",
               "rst_b1", "rst_b2", "rst_b3", "rst_b4", "tx1", "tx2", "tx3", "tx4",
               "tx_b1", "tx_b2", "tx_b3", "tx_b4", "pbq", "vcl"}
-MINUTES = 20
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def existing(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    return path
-
-
-def read(path):
-    with open(existing(path), encoding="utf-8") as stream:
-        return stream.read()
-
-
-def write(path, text):
-    with open(path, "w", encoding="utf-8") as stream:
-        stream.write(text)
-
-
-def simulate(folder, deck, log):
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
-                              timeout=60 * MINUTES)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice took over {MINUTES} minutes on {deck}") from None
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-
-    # ngspice carries on after a failed alter or wrdata and exits 0, so its log is read too
-    said = [line.strip() for line in read(log).splitlines() + done.stderr.splitlines() if line.strip()]
-    errors = [line for line in said if re.match(r"error\b", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        reason = errors[0] if errors else (said[-1] if said else "nothing in the log")
-        raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}), see {log}: {reason}")
 
 
 def break_loop(pixel, text, template, folder, header, iph):
@@ -94,11 +47,8 @@ def break_loop(pixel, text, template, folder, header, iph):
 
 def main():
     try:
-        folder = setting("SIGNOFF_DIR")
-        if not os.path.isdir(folder):
-            raise BenchError(f"{folder}: no such folder")
-        header = existing(setting("SIGNOFF_HEADER"))
-        text = read(setting("SIGNOFF_NETLIST"))
+        folder, header, netlist = signoff_files()
+        text = read(netlist)
         iph = setting("SIGNOFF_IPH")
         existing(os.path.join(LIB, "detector.spice"))
         existing(os.path.join(LIB, "quad_bias.spice"))

@@ -101,6 +101,7 @@ let pixel_mid_mv = 1e3 * (final_mid - (2 * vcol_end - int_mid_start))
 let pixel_dim_mv = 1e3 * (final_dim - (2 * vcol_end - int_dim_start))
 let master_pixel_mv = max(abs(pixel_top_mv), abs(pixel_dim_mv))
 print pixel_top_mv pixel_mid_mv pixel_dim_mv
+print int_top_start int_mid_start int_dim_start vcol_end
 print master_pixel_mv
 
 * the middle read against the line through the two ends: offset and gain drop out, clipping at

@@ -335,16 +335,20 @@ module sequencer_tb;
     sequencer_case #(.VOID_FRAMES(0)) void_0 ();
     sequencer_case #(.VOID_FRAMES(1)) void_1 ();
     sequencer_case #(.VOID_FRAMES(2)) void_2 ();
+    column_case column ();
 
     initial begin
         int failures;
         int unknown_outputs;
         $timeformat(-9, 0, " ns", 0);
-        wait (void_0.done && void_1.done && void_2.done);
-        failures = void_0.failures + void_1.failures + void_2.failures;
-        unknown_outputs = void_0.unknown_outputs + void_1.unknown_outputs + void_2.unknown_outputs;
+        wait (void_0.done && void_1.done && void_2.done && column.done);
+        failures = void_0.failures + void_1.failures + void_2.failures + column.failures;
+        unknown_outputs = void_0.unknown_outputs + void_1.unknown_outputs + void_2.unknown_outputs
+                          + column.unknown_outputs;
         $display("void frames checked after reset and test_en changes: %0d, %0d, %0d at VOID_FRAMES 0, 1, 2",
                  void_0.events_checked, void_1.events_checked, void_2.events_checked);
+        $display("reads checked on the column model: %0d, worst %.2f mV from an ideal column",
+                 column.reads_checked, column.worst_mv);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         if (failures != 0 || unknown_outputs != 0) $fatal(1, "sequencer bench failed");

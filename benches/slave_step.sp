@@ -116,6 +116,9 @@ let early_low_mv = 1e3 * (read2 - vlow)
 let late_low_mv = 1e3 * (read12 - vlow)
 let early_high_mv = 1e3 * (read5 - vhigh)
 let late_high_mv = 1e3 * (read15 - vhigh)
+let level_low_v = vlow
+let level_high_v = vhigh
+print level_low_v level_high_v
 print early_low_mv late_low_mv early_high_mv late_high_mv
 print read_low_mv read_high_mv
 print slave_read_mv

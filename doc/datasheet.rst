@@ -19,6 +19,24 @@ whole ``signoff run signoff/column.toml`` at the corners of the locked limits fi
 capacitors high at ss and low at ff. The run leaves the full table in
 build/signoff/column/spec/table.md.
 
+Block diagram
+-------------
+
+::
+
+                     four quads, each a 2 x 2 tile of pixels around one shared amplifier
+     DET[k] --+--> Mint --> INT (Cint) --TX--+
+              |    ^                          |
+     VREF ----+-> amplifier (5 branches)     COL --> master (Ca) --MOUT--> slave --CS--> BUS (0.6 pF)
+     VRST --RST--> INT                        |     |                       |  (two hold capacitors,
+     ITEST --> bias block --> TGATE, PBQ, VCL, NB   VCOL                    |   TRACK and SEL)
+     IBIAS --/                                                              |
+     CLK, RST_N, TEST_REQ --> sequencer --> 42 line drivers --> RST, TX, MRST, TRACK, SEL, CS, CW,
+                                                                TEST_EN, FRAME, VALID
+
+The sequencer is synthesised logic on VDDD. Each of its outputs reaches the column through a line
+driver that makes the true and complement levels with break-before-make edges.
+
 Pins
 ----
 
@@ -106,6 +124,11 @@ clock 20 with every pixel in reset, so the first frame is whole.
      - clock 3
    * - VALID
      - from the start of clock 3 for 40 clocks, except in void frames
+
+.. image:: timing.png
+
+One frame of the sequencer with TEST_REQ raised in clock 8 (``make timing_png``: Icarus, RTL).
+TEST_EN follows at clock 20, and the next frame is void.
 
 Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
@@ -266,6 +289,17 @@ Performance
      - 26.1
      - 31.1
      - 24.6
+   * - Model against transistors, INT at the end of the window (% of 1 V)
+     - <= 1
+     - model against the extracted quad
+     - 0.038
+     - 0.045
+     - 0.028
+     - 0.143
+
+The logic rows have no corner. The sequencer's self-checking bench (Icarus, RTL, with the column
+model; ``signoff run``) found no failure and no unknown output, and the sequencer's flow figures
+are under Power below.
 
 The column figures come from two frames of the whole column with its sequencer cosimulated in
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
@@ -276,10 +310,6 @@ cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the 
 were not run with mismatch. In the column the first read of a frame sits 2.9 to 6.7 mV under the
 line through the others (worst at ss_cold), which sets most of the nonlinearity.
 
-Power counts VDD times the frame-average current drawn from VDD and from every reference and
-bias pin (a sunk current counting as drawn), less the sixteen detector currents. The sequencer's
-own power is not included. By the quad's operating point (schematic, tt) the quads take about
-0.16 uW a pixel of it, most of that the tail's reserve.
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
 found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
@@ -357,6 +387,16 @@ design was held to.
 
 At ss_cold the master is still 2.5 mV from its final level when phase B ends.
 
+Efficiency against current
+--------------------------
+
+.. image:: efficiency.png
+
+Injection efficiency of the extracted quad, least of its four pixels, from 50 to 350 nA at each
+corner (``make efficiency_png``). It is lowest at ff_hot, where it falls at both ends of the
+range: at 50 nA the fixed loss at DET weighs most, and at 350 nA INT ends near the overflow
+device's knee.
+
 Modes
 -----
 
@@ -404,6 +444,307 @@ Mismatch
 The offsets are untrimmed. The offset of DET against DCOM drives current through the detector's
 10 Mohm, so it sets the efficiency of the worst pixels of an array: each millivolt costs 0.1% at
 100 nA, and about 2% of the pixels read below 0.99 at 100 nA.
+
+Power
+-----
+
+Power counts VDD times the frame-average current drawn from VDD and from every reference and
+bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
+comes from a copy of the column bench at tt in which each group of blocks draws from its own
+0 V source off VDD (``make power``, extracted quads); its total, 0.838 uW a pixel, is the column
+bench's to 0.02%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (tt, one column)
+     - Power (uW)
+   * - Four quads
+     - 3.52
+   * - Master
+     - 3.44
+   * - Slave
+     - 2.94
+   * - Bias block
+     - 0.83
+   * - 42 line drivers
+     - 2.26
+   * - VRST (pedestal recharge and the detector currents during reset)
+     - 5.73
+   * - VREF, VCOL, IBIAS, ITEST
+     - 0.45
+   * - Less the sixteen detector currents (3.2 uA)
+     - -5.76
+   * - Total
+     - 13.40 (0.838 a pixel)
+
+VRST supplies the detector current for the 29.5 clocks a frame that a pixel rests in reset, and
+recharges each Cint from VCOL to VRST after its transfer. While a pixel integrates, its detector
+draws on Cint, and that charge returns through the master's output and Ca at the transfer, so the
+detector currents come out of the VRST and master lines together.
+
+The sequencer serves every column of an array, so its power is listed apart. It goes through the
+kit's stock OpenROAD flow (sky130hd) by flow/run.sh, with the slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C) corners and a 5% derate (``make flow``; the bench sequencer_flow of the
+column configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer, routed
+     - Value
+   * - Cells (flip-flops)
+     - 882 (89), 6165 um2 of standard cells at 30% core utilisation
+   * - Worst setup slack, 5 MHz
+     - 8.54 ns
+   * - Worst hold slack
+     - 0.081 ns
+   * - Routing violations (DRC and antenna)
+     - 0
+   * - Power at 5 MHz, fast corner
+     - 40.7 uW (31.5 uW at the slow corner)
+
+The power is the flow's own report at OpenSTA's default activity, 0.1 transitions a clock on the
+inputs, which makes it an estimate. Flip-flops and the clock tree take about 99% of it.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise
+below is an estimate from small-signal .noise runs, referred to the charge on INT contribution by
+contribution (``make noise``; extracted quad, master and slave from their schematics). The reset
+of INT is kT times Cint, with Cint taken from the admittance of the held node. The quad's noise
+current into INT is weighted by the 2 us integration, |sin(pi f T) / (pi f)|^2. The master's
+contribution is the voltage held on the hold capacitor in phase B, and the slave's the bus voltage
+while it reads a hold capacitor, each integrated from 1 Hz over the sweep, where the block's own
+loop limits it, and referred to INT through Ca. The detector's own shunt is listed apart, and the
+photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution (electrons rms at INT)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Reset of INT (kTC)
+     - 322
+     - 325
+     - 364
+     - 324
+   * - Injection amplifier and Mint over the window
+     - 1929
+     - 1851
+     - 2034
+     - 2035
+   * - Detector's 10 Mohm shunt (bench model)
+     - 263
+     - 250
+     - 281
+     - 281
+   * - Master reset, phase A
+     - 341
+     - 352
+     - 397
+     - 333
+   * - Master and hold capacitor, phase B
+     - 2988
+     - 2493
+     - 2950
+     - 3130
+   * - Slave on the bus
+     - 1079
+     - 1178
+     - 1303
+     - 1021
+   * - Total, root sum of squares
+     - 3755
+     - 3365
+     - 3861
+     - 3908
+
+The master in phase B holds 741 uV rms at tt (loop bandwidth 21.6 MHz) and dominates, followed by
+the shared amplifier, of whose noise 93% lies below 1 MHz, inside the injection loop's band. At
+a conversion gain of about 0.25 uV per electron, 3900 electrons are about 1 mV rms on the bus.
+
+Model
+-----
+
+The column's real-number model (model/column.sv, SystemVerilog, Icarus) instantiates the
+sequencer itself, so the model and the logic share one frame. Each pixel starts its window from
+the level its reset switch leaves,
+
+    V_INT(0) = VRST - R_RESET Iph + DV_RELEASE,
+
+and integrates the charge that leaves its detector, less what the overflow device supplies,
+
+    CINT dV_INT/dt = -((1 - LOSS) Iph - I_LOST) + I_SPEC ln^2(1 + exp((V_PINCH - V_INT) / 2 U_T)),
+
+with U_T = kT/q at the corner. As TX opens, the master holds
+VCOL + GAIN_MASTER (VCOL - V_W) + OFFSET_MASTER, where V_W is INT carried on to the TX opening at
+the same current (the Tw / Tint term), clipped at MASTER_MAX, and the slave drives
+VCOL + GAIN_SLAVE (V_hold - VCOL) + OFFSET_SLAVE onto the bus, clipped at BUS_MAX, settling with
+TAU_SLAVE from the SEL edge. In test mode each pixel adds TEST_GAIN times ITEST, which settles with
+TAU_TEST after TEST_EN rises. TEST_GAIN (1, as designed) and TAU_TEST (1.4 us, from the test gate's
+7 us at ss_hot) are design values, not derived per corner.
+
+The bench model_match derives the other parameters at each corner from block runs through the
+corner's models: the extracted quad at 50, 250, 0 and 350 nA (reset levels, release step, losses
+at DET, Cint), the extracted quad at 450 nA and 1.5 uA over a 4 us window (the overflow device),
+the master's step bench (gain and offset, and its top with INT at 0 V) and the slave's step bench
+(gain, offset, settling, and its top with a hold at VDD). It then runs the model and the extracted
+quad at 100, 200 and 300 nA and compares INT at the end of the window. The parameters below come
+from ``make records``, which runs model_match at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - CINT (fF)
+     - 643.1
+     - 720.0
+     - 720.2
+     - 570.9
+   * - R_RESET (kohm)
+     - 23.57
+     - 24.95
+     - 24.98
+     - 22.08
+   * - DV_RELEASE (mV)
+     - 1.92
+     - 1.60
+     - 1.74
+     - 2.35
+   * - LOSS (%)
+     - 0.397
+     - 0.334
+     - 0.344
+     - 0.584
+   * - I_LOST (pA)
+     - 95.3
+     - 94.2
+     - 106.3
+     - 50.1
+   * - I_SPEC (nA)
+     - 259.9
+     - 224.1
+     - 296.5
+     - 315.6
+   * - V_PINCH (V)
+     - 0.3995
+     - 0.4011
+     - 0.4167
+     - 0.3992
+   * - GAIN_MASTER
+     - 1.0010
+     - 0.9943
+     - 0.9940
+     - 1.0070
+   * - OFFSET_MASTER (mV)
+     - 2.61
+     - -0.65
+     - 4.04
+     - 10.23
+   * - MASTER_MAX (V)
+     - 1.800
+     - 1.620
+     - 1.620
+     - 1.873
+   * - GAIN_SLAVE
+     - 0.9992
+     - 0.9975
+     - 0.9974
+     - 0.9999
+   * - OFFSET_SLAVE (mV)
+     - 1.41
+     - 0.69
+     - 0.20
+     - 1.48
+   * - BUS_MAX (V)
+     - 1.763
+     - 1.584
+     - 1.579
+     - 1.925
+   * - TAU_SLAVE (ns)
+     - 15.5
+     - 18.7
+     - 18.1
+     - 16.0
+   * - INT at 300 nA, model / extracted quad (V)
+     - 0.6659 / 0.6656
+     - 0.7639 / 0.7634
+     - 0.7643 / 0.7641
+     - 0.5513 / 0.5516
+   * - model_match error (% of 1 V)
+     - 0.038
+     - 0.045
+     - 0.028
+     - 0.143
+
+.. image:: transfer.png
+
+The model's bus against detector current at each corner, with the column bench's sixteen reads at
+tt on transistors (``make records`` and ``make column``, then ``make transfer_png``).
+
+The records below run on the model with each corner's parameters (``make records``). The transfer
+curve steps from 0 to 450 nA by 5 nA. The long run is a hundred frames from RST_N with unbonded
+pixels in test mode for frames 50 to 74, and each read is compared with the same read in the
+settled frames of its mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (model)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Slope of the bus (mV/nA)
+     - 3.276
+     - 2.907
+     - 2.906
+     - 3.704
+   * - Bus, dark (V)
+     - 0.262
+     - 0.264
+     - 0.268
+     - 0.265
+   * - Nonlinearity over 100 to 300 nA (% of 1 V)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.014
+   * - Bus 1% of 1 V under the line from (nA)
+     - 390
+     - 435
+     - 425
+     - 340
+   * - Highest bus, at 450 nA (V)
+     - 1.585
+     - 1.545
+     - 1.534
+     - 1.604
+   * - Void frame after TEST_EN rises, worst read off its settled level (mV)
+     - 58.9
+     - 52.3
+     - 52.2
+     - 66.5
+   * - First valid frame after it (mV)
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+
+The model's bus is straighter than the column's on transistors, because it does not carry the
+first read's shortfall (see Performance). Over range, the bus leaves the line where INT reaches
+the overflow device's knee, at 340 nA at ff_hot with its low MIM. In the model the void frames
+after RST_N and after TEST_EN falls read as settled, and only the frame after TEST_EN rises reads
+wrong, by up to 66.5 mV at ff_hot; VALID marks all three void.
 
 Start-up
 --------

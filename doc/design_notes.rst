@@ -402,3 +402,53 @@ microsecond. A step of the loads' bias moves every DET together, and a pixel who
 before the step has died away keeps the change on its detector's 1 pF. The path from the
 master's and slave's wake into NREF was not found, and the case is left as it is with the rows
 met.
+
+Model of the pixel's release and overflow
+-----------------------------------------
+
+The first parameters of the column model took INT's starting level 20 ns after the reset switch
+opened and its capacitance from there to the end of the window, and the model ended 4 mV (100 nA)
+to 12 mV (300 nA) above the extracted quad at tt, 1.2% of full swing at 300 nA. Two things were
+missing. The detector current flows through the reset switch until it opens, so INT starts
+23.6 kohm times the current under VRST (7 mV at 300 nA), and 20 ns of integration had been counted
+into the release step. The model now starts each pixel at VRST - R_RESET i + DV_RELEASE, with
+R_RESET from the reset levels of four pixels at 0, 50, 250 and 350 nA and DV_RELEASE from the dark
+one, and takes Cint from the whole window at 250 nA.
+
+An exponential overflow law fitted at 0.45 and 1.5 uA gave 56 mV a decade of e, because the
+overflow NMOS runs in moderate inversion there, and predicted 23 nA through it at INT = 0.51 V,
+where the quad passes far less. The model now uses the device's own law with its source at INT,
+I = I_SPEC ln^2(1 + exp((V_PINCH - V_INT) / 2 U_T)), with U_T at the corner's temperature, and
+INT at 350 nA and 2 us comes within 2.5 mV of the quad. model_match then read 0.038% at tt and
+0.143% at ff_hot (``signoff sim signoff/column.toml model_match``, extracted quad, master and slave
+from their schematics).
+
+The integration first stepped through every window with backward Euler and Newton iterations, and
+the sequencer bench took 52 s in Icarus against 13 s before the column model joined it. A window
+whose overflow current never reaches a millionth of its detector current is now a straight ramp,
+and the bench's own clock stops once its frames are read: 17 s.
+
+The model's bus is straight over 100 to 300 nA to 0.014% (``make records``), while the column on
+transistors bows by up to 0.67%. The model does not carry the first-read shortfall described
+above, so its linearity is the ideal column's, and the model is compared with the transistors on
+INT alone.
+
+A fault in Ca that model_match cannot see
+-----------------------------------------
+
+model_match compares INT at the end of the window, which Ca does not reach. With Ca drawn at half
+its area (the planted fault master_feedback_cap) the model's GAIN_MASTER went from 1.001 to 1.808
+at tt and model_match still read 0.038%, because the model follows whatever master it is derived
+from. The fault is caught by the row function_typical instead: the column read 34.2% of full swing
+off at tt, against 0.67% without it (``signoff sim signoff/column.toml column --corner tt`` on a
+patched copy, extracted quads).
+
+Sequencer synthesis time
+------------------------
+
+The first pass of the sequencer through the stock flow took 11.7 minutes, 5.5 of them in
+synthesis at up to 5.6 GB of memory. The release count of each read, (c + 40 + 8 - k) mod 40,
+became a 32-bit modulo in each of its 48 uses, because subtracting the integer k widened the
+dividend. It is now a 7-bit sum less one or two frames, and the flow takes 5.6 minutes with the
+same figures within 0.03 ns of slack (``make flow``: setup 8.54 ns, hold 0.081 ns, no routing
+violation). The sequencer bench passed before and after the change.

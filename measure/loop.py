@@ -32,41 +32,15 @@ import math
 import os
 import sys
 
+from measure.sweep_table import read_columns
+
 
 class LoopError(Exception):
     pass
 
 
 def read_table(path):
-    rows = []
-    with open(path) as stream:
-        lines = [line.split() for line in stream if line.strip()]
-    if lines and not _is_number(lines[0][0]):
-        lines = lines[1:]
-    for words in lines:
-        if len(words) != 5:
-            raise LoopError(f"{path}: expected 5 columns, found {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise LoopError(f"{path}: not a number in {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise LoopError(f"{path}: value not finite in {' '.join(words)}")
-        rows.append(values)
-    if len(rows) < 10:
-        raise LoopError(f"{path}: {len(rows)} frequencies, too few")
-    frequencies = [row[0] for row in rows]
-    if frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise LoopError(f"{path}: frequencies not positive and increasing")
-    return rows
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
+    return read_columns(path, 5, LoopError)
 
 
 def return_ratio(rows):

@@ -55,8 +55,14 @@ module sequencer #(
         return c >= first && c <= last;
     endfunction
 
+    // clocks since read k's reset release, modulo the frame; kept to 7 bits, because a 32-bit
+    // modulo in each of the 48 uses made synthesis take minutes
     function automatic logic [5:0] since_release(input logic [5:0] c, input int unsigned k);
-        return 6'((c + FRAME + 8 - k) % FRAME);
+        logic [6:0] shifted;
+        shifted = 7'(c) + 7'(FRAME + 8 - k);
+        if (shifted >= 7'(2 * FRAME)) shifted = shifted - 7'(2 * FRAME);
+        else if (shifted >= 7'(FRAME)) shifted = shifted - 7'(FRAME);
+        return shifted[5:0];
     endfunction
 
     function automatic logic [15:0] rst_a(input logic [5:0] c);

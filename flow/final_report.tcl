@@ -1,0 +1,11 @@
+# worst setup and hold slack at each corner on its own, for the bench
+set report $::env(REPORTS_DIR)/6_corners.rpt
+close [open $report w]
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set stream [open $report a]
+        puts $stream "corner $corner $check"
+        close $stream
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 >> $report
+    }
+}

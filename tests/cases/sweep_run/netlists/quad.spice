@@ -1,0 +1,3 @@
+* quad, extracted by Magic
+.subckt quad VDD VSS
+.ends

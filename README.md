@@ -25,8 +25,8 @@ The quad is drawn in Magic and every figure that involves it comes from its extr
 master, slave, bias block and line drivers are simulated from their schematics. The figures come
 from the whole `signoff run signoff/column.toml` at the four corners of the locked limits file
 (tt, ss_cold, ss_hot, ff_hot), which leaves its table in build/signoff/column/spec/table.md;
-doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
-signoff/pending.
+doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, would be listed in
+signoff/pending, which is empty: every row is met.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
@@ -41,9 +41,10 @@ signoff/pending.
 | Slave phase margin | >= 60 degrees | 82.0 | schematic | tt |
 | Column read error, tt | <= 5% of 1 V | 0.67% | extracted quads | tt |
 | Column read error, every corner | <= 5% of 1 V | 2.45% | extracted quads | ff_hot |
-| Model against transistors | <= 1% of 1 V | not built | | |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | RTL in Icarus | |
-| Sequencer slack and routing | >= 0 ns, 0 | not built | | |
+| Model against transistors | <= 1% of 1 V | 0.143% | model against extracted quad | ff_hot |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | RTL and column model in Icarus | |
+| Sequencer setup and hold slack, 5% derate | >= 0 ns | 8.54 ns, 0.081 ns | routed (stock flow, sky130hd) | slow and fast |
+| Sequencer routing violations | 0 | 0 | routed (stock flow, sky130hd) | |
 | Slave wake (stretch) | <= 200 ns | 78.0 ns | schematic | ff_hot |
 | Slave standby (stretch) | <= 50 nA | 31.1 nA | schematic | ss_hot |
 
@@ -55,9 +56,19 @@ crossings of the supply, temperature and capacitor ranges (its own corners), and
 signoff/quad.toml the quad's DRC, LVS and its efficiency row on the extracted layout (60 um x
 60 um at a 30 um pixel pitch). Both end in `SIGNOFF PASS`.
 
+The column's real-number model (model/column.sv) takes its parameters from block runs at each
+corner in the bench model_match, and the sequencer's power (40.7 uW at 5 MHz, fast corner, from
+the flow's report) is listed apart from the column's, because one sequencer serves a whole
+array. The read noise is estimated from .noise runs at about 3900 electrons rms at INT (ff_hot),
+an estimate because ngspice has no periodic noise analysis. Planted faults, each caught: a slave
+cascode gate on the wrong net (slave_settling), Ca drawn at half its area, which nearly doubles
+the model's master gain (function_typical), VALID raised a frame early (logic_bench), and a
+broken strap in the quad's layout (LVS).
+
 ## Set-up and use
 
-The project needs ngspice, xschem, Icarus Verilog, GNU make, Python 3 with pytest and matplotlib
+The project needs ngspice, xschem, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME` (and the Yosys it uses), GNU make, Python 3 with pytest and matplotlib
 (Debian's python3-pytest and python3-matplotlib, which the Makefile installs when they are
 missing), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
 workplace, which judges every row of the specification. Only a run whose last line is
@@ -81,6 +92,11 @@ outside CI, each with its results in doc/design_notes.rst:
 | `make mismatch` | the offset with a second draw of 30 samples, the efficiency spread at 100 nA |
 | `make recovery` | a pixel back at 200 nA after 1.5 uA, read in the two frames after |
 | `make layout_png` | doc/quad_layout.png from the drawn quad |
+| `make flow` | the sequencer through the stock OpenROAD flow (also in CI, as the bench sequencer_flow) |
+| `make records` | model_match at every corner, then the model's transfer curve from 0 to 450 nA and a hundred frames with a mode change |
+| `make power` | the column's power by block at tt |
+| `make noise` | the read-noise estimate from .noise runs at every corner |
+| `make timing_png`, `make efficiency_png`, `make transfer_png` | the datasheet's timing diagram, efficiency against current and transfer curve (after `make records` and `make column`) |
 
 ## Layout of the repository
 
@@ -90,8 +106,10 @@ outside CI, each with its results in doc/design_notes.rst:
 | layout/ | quad.tcl, the Magic script that draws the quad |
 | spice/ | column.spice, the column as a SPICE subcircuit above the leaf cells |
 | rtl/ | sequencer.sv |
+| model/ | column.sv, the real-number model of the column, which instantiates the sequencer |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per bench, the detector model, the sequencer's cosimulation wrapper and bench |
-| measure/ | the arithmetic that turns a bench's waveforms into figures, and the split of the quad's loops |
+| measure/ | the arithmetic that turns a bench's waveforms and reports into figures, the model's parameters, and the split of the quad's loops |
 | tests/ | tests of that arithmetic and of the loop split, the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (column, quad, crossings), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
