@@ -6,6 +6,7 @@ RUN := build/signoff/column.sim.column/spec/column/tt
 
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
 
 # benches and post scripts call python3: use Debian's, which carries pytest and matplotlib
 export PATH := $(CURDIR)/build/bin:$(PATH)
