@@ -54,7 +54,7 @@ above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of p
 least (limit 45), all on the extracted quad. signoff/crossings.toml holds three cases found at the
 crossings of the supply, temperature and capacitor ranges (its own corners), and
 signoff/quad.toml the quad's DRC, LVS and its efficiency row on the extracted layout (60 um x
-60 um at a 30 um pixel pitch). Both end in `SIGNOFF PASS`.
+60 um at a 30 um pixel pitch). All three configurations end in `SIGNOFF PASS`.
 
 The column's real-number model (model/column.sv) takes its parameters from block runs at each
 corner in the bench model_match, and the sequencer's power (40.7 uW at 5 MHz, fast corner, from
@@ -82,8 +82,9 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs and runs `make test`; a whole CI run
-on a clean clone took 16 minutes on eight cores, of which the column bench is about 14. Targets
-outside CI, each with its results in doc/design_notes.rst:
+on a clean clone took 31 minutes on eight cores: the rows about 16, of which the column bench is
+about 14, and the planted faults about 14, most of it the column bench at tt under the fault in
+Ca. Targets outside CI, each with its results in doc/design_notes.rst or doc/datasheet.rst:
 
 | Target | Runs |
 |---|---|
