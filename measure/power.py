@@ -12,8 +12,9 @@ Over the frame that measure/column.py averages, with V the supply:
     pin line    = V x |mean(i_<pin>)|, the VRST line less the sixteen detector currents
     total       = V x (|mean(i_vdd)| + sum of |mean(i_<pin>)| - detector currents)
 
-The detector currents come off the VRST line because the reset reference recharges every
-integration capacitor. The lines must add up to the total within 0.1%, which also shows that
+The detector currents come off the VRST line so that the lines add up to the total, although
+their charge is drawn partly through VRST while a pixel rests in reset and partly through the
+master at each transfer. The lines must add up to the total within 0.1%, which also shows that
 every block of the copy drew its supply through a group.
 
     python3 -m measure.power TABLE CURRENTS
