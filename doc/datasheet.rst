@@ -586,8 +586,9 @@ VCOL + GAIN_MASTER (VCOL - V_W) + OFFSET_MASTER, where V_W is INT carried on to 
 the same current (the Tw / Tint term), clipped at MASTER_MAX, and the slave drives
 VCOL + GAIN_SLAVE (V_hold - VCOL) + OFFSET_SLAVE onto the bus, clipped at BUS_MAX, settling with
 TAU_SLAVE from the SEL edge. In test mode each pixel adds TEST_GAIN times ITEST, which settles with
-TAU_TEST after TEST_EN rises. TEST_GAIN (1, as designed) and TAU_TEST (1.4 us, from the test gate's
-7 us at ss_hot) are design values, not derived per corner.
+TAU_TEST after TEST_EN rises. TEST_GAIN (1, as designed) and TAU_TEST (1.4 us) are design values,
+not derived per corner. TAU_TEST is an estimate under the 1.7 us that the test-mode entry allows,
+since test mode reads within 1% of normal mode 8 us after TEST_EN at every corner (see Modes).
 
 The bench model_match derives the other parameters at each corner from block runs through the
 corner's models: the extracted quad at 50, 250, 0 and 350 nA (reset levels, release step, losses

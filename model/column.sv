@@ -18,7 +18,7 @@ module column_model #(
     parameter real V_PINCH = 0.3995,      // overflow device, pinch-off voltage
     parameter real U_T = 25.865e-3,       // kT/q at the corner
     parameter real TEST_GAIN = 1.0,       // test current over ITEST, as designed
-    parameter real TAU_TEST = 1.4e-6,     // estimate: TGATE settles in 7 us at ss_hot, five of these
+    parameter real TAU_TEST = 1.4e-6,     // estimate, under the 1.7 us that settling to 1% in 8 us allows
 
     // master and slave
     parameter real GAIN_MASTER = 1.001,   // Cint / Ca
