@@ -37,7 +37,9 @@ roff off_src off 1k
 * wiring on INT), precharged to vint, and a hold capacitor precharged to the opposite read
 .subckt transfer VDD VCOL NB MRST MRSTB PRE PREB TX TXB ON OFF MOUT INT vint=1 vold=1
 xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB master
-ccol COL 0 60f
+* COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
+* extracted COL wiring in each of the four quads
+ccol COL 0 165f
 vint int_src 0 {vint}
 rint int_src int_in 100
 xpre_n INT PRE int_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

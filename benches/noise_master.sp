@@ -20,7 +20,9 @@ roff off_src off 1k
 
 * phase A: reset closed, pixel and hold apart
 xa vdd 0 cola vcol mouta on off on off nb master
-ccola cola 0 60f
+* COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
+* extracted COL wiring in each of the four quads
+ccola cola 0 165f
 xtxa_n cola off inta 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxa_p cola on inta vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 xcinta inta 0 sky130_fd_pr__cap_mim_m3_1 W=17.2 L=17.2 MF=1 m=1
@@ -33,7 +35,9 @@ xtrba_p bota on vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=
 
 * phase B: pixel on COL, hold tracking MOUT
 xb vdd 0 colb vcol moutb off on on off nb master
-ccolb colb 0 60f
+* COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
+* extracted COL wiring in each of the four quads
+ccolb colb 0 165f
 * the DC levels of the floating feedback and of G2 are set by noiseless conductances (10 and
 * 1 Gohm), because resistors there would add a low-frequency noise that the circuit does not have
 gdcb colb moutb colb moutb 0.1n

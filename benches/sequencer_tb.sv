@@ -74,9 +74,9 @@ module sequencer_case #(
         end
         for (int j = 0; j < 2; j++) begin
             tr[j] = phase_b && c >= 2 && c <= 17 && (c - 2) % 2 == j;
-            se[j] = c >= 3 && c <= 18 && (c - 3) % 2 == j;
+            se[j] = c >= 2 && c <= 18 && (c + 1) % 2 == j;
         end
-        return {r, t, !phase_b && c >= 2 && c <= 17, tr, se, c >= 3 && c <= 18, c >= 1 && c <= 18, test,
+        return {r, t, !phase_b && c >= 2 && c <= 17, tr, se, c >= 2 && c <= 18, c <= 18, test,
                 c == FIRST_READ, valid_now};
     endfunction
 
@@ -173,7 +173,7 @@ module sequencer_case #(
         int reported;
         anchor = -1;
         for (int i = 0; i < recorded && anchor < 0; i++)
-            if (samples[2 * i][CW_BIT] === 1'b1) anchor = i - 1;
+            if (samples[2 * i][CW_BIT] === 1'b1) anchor = i;
         if (anchor < 0) begin
             fail("cw never rises");
             return;

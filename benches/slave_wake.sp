@@ -1,4 +1,4 @@
-slave wake-up from sleep, hold 0 read before and after
+slave wake-up after a frame's sleep, hold 0 read before and after
 
 .param vdd=1.8
 .param vcol=0.93
@@ -15,16 +15,16 @@ ibias vdd nb 100n
 rbias vdd nb 100meg
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold 0 samples 1.2 V and is read until the slave sleeps at 400 ns
-* the bus is off while asleep, as in the frame, and select, bus and wake return together at 1500 ns
+* hold 0 samples 1.2 V and is read until CW, CS and SEL fall together at 400 ns, as at the end of
+* clock 18. The slave then sleeps 4.2 us, and CS and SEL0 rise two clocks after CW (4600 ns).
 vtrack0 track0_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vtrackb0 trackb0_src 0 pwl(0 0 100n 0 101n {vdd})
-vsel0 sel0_src 0 pwl(0 0 102n 0 103n {vdd} 398n {vdd} 399n 0 1500n 0 1501n {vdd})
-vselb0 selb0_src 0 pwl(0 {vdd} 102n {vdd} 103n 0 398n 0 399n {vdd} 1500n {vdd} 1501n 0)
-vcs cs_src 0 pwl(0 0 102n 0 103n {vdd} 398n {vdd} 399n 0 1500n 0 1501n {vdd})
-vcsb csb_src 0 pwl(0 {vdd} 102n {vdd} 103n 0 398n 0 399n {vdd} 1500n {vdd} 1501n 0)
-vcw cw_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 1500n 0 1501n {vdd})
-vcwb cwb_src 0 pwl(0 0 400n 0 401n {vdd} 1500n {vdd} 1501n 0)
+vsel0 sel0_src 0 pwl(0 0 102n 0 103n {vdd} 400n {vdd} 401n 0 5000n 0 5001n {vdd})
+vselb0 selb0_src 0 pwl(0 {vdd} 102n {vdd} 103n 0 400n 0 401n {vdd} 5000n {vdd} 5001n 0)
+vcs cs_src 0 pwl(0 0 102n 0 103n {vdd} 400n {vdd} 401n 0 5000n 0 5001n {vdd})
+vcsb csb_src 0 pwl(0 {vdd} 102n {vdd} 103n 0 400n 0 401n {vdd} 5000n {vdd} 5001n 0)
+vcw cw_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 4600n 0 4601n {vdd})
+vcwb cwb_src 0 pwl(0 0 400n 0 401n {vdd} 4600n {vdd} 4601n 0)
 rtrack0 track0_src track0 1k
 rtrackb0 trackb0_src trackb0 1k
 rsel0 sel0_src sel0 1k
@@ -43,18 +43,31 @@ cbus bus 0 0.6p
 
 .control
 set num_threads=1
-save bus vslave#branch
-tran 0.1n 2500n 0 0.5n
+save bus xdut.sout vslave#branch
+tran 0.1n 5400n 0 0.5n
 
-meas tran final find v(bus) at=2499n
 meas tran awake avg vslave#branch from=300n to=390n
-meas tran asleep avg vslave#branch from=1000n to=1490n
-* the bus must come back to the held 1.2 V, or wake_ns is printed as 1 ms
-let woken = 1e9 * max(vecmax(time * (abs(v(bus) - final) gt 1m) * (time gt 1500n)) - 1500n, 0)
-let wake_ns = woken * (abs(final - 1.2) lt 0.02) + 1e6 * (abs(final - 1.2) ge 0.02)
+meas tran asleep avg vslave#branch from=1400n to=4590n
 let standby_na = 1e9 * abs(asleep)
 let active_ua = 1e6 * abs(awake)
-print final
+
+* the slave is in reset until CS rises, a follower of VCOL: it has woken when its output stays
+* within 1 mV of the level it holds just before CS
+meas tran reset_level find v(xdut.sout) at=4999n
+meas tran read_before find v(bus) at=399n
+meas tran read_after find v(bus) at=5199n
+let waking = (abs(v(xdut.sout) - reset_level) gt 1m) * (time gt 4600n) * (time lt 4999n)
+let reset_settle_ns = 1e9 * max(vecmax(time * waking) - 4600n, 0)
+
+* by the end of the clock in which CS rises the bus must read the held 1.2 V as it did before the
+* sleep, within 1 mV, or wake_ns is printed as 1 ms; the slave's own pedestal of about 2 mV is
+* common to both reads
+let reads = (abs(read_after - read_before) lt 1m) * (abs(read_after - 1.2) lt 20m)
+let wake_ns = reset_settle_ns * reads + 1e6 * (1 - reads)
+print reset_level
+print read_before
+print read_after
+print reset_settle_ns
 print wake_ns
 print standby_na
 print active_ua

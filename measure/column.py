@@ -18,7 +18,9 @@ INT is taken 1 ns before TX closes, while the switch is still open, and Tint end
 
 The bus clock of read k is the clock after its transfer, so its end is the second rising CLK
 edge after TX closes. Nonlinearity is the largest residual of the sixteen bus samples from their
-least-squares line against the detector current, over the 1 V full swing. Power is VDD times the
+least-squares line against the detector current, over the 1 V full swing. Reads 0 and 1 come
+just after the master and slave wake, so they are also judged by the larger of their residuals
+from the line fitted through reads 2 to 15 alone, in mV. Power is VDD times the
 frame average of every drawn current, less the detector currents, over one whole frame (from the
 TX0 closing before the last to the last), per pixel.
 """
@@ -157,7 +159,8 @@ def read_error_pct(results):
     return max(abs(bus - reference) for bus, reference, _, _ in results) / FULL_SWING * 100
 
 
-def nonlinearity_pct(currents, samples):
+def fit_line(currents, samples):
+    """Least-squares line of samples against currents, as (mean current, mean sample, slope)."""
     if len(currents) != len(samples):
         raise MeasureError("currents and samples differ in number")
     if len(set(currents)) < 3:
@@ -166,7 +169,19 @@ def nonlinearity_pct(currents, samples):
     mean_x, mean_y = sum(currents) / count, sum(samples) / count
     spread = sum((x - mean_x) ** 2 for x in currents)
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(currents, samples)) / spread
+    return mean_x, mean_y, slope
+
+
+def nonlinearity_pct(currents, samples):
+    mean_x, mean_y, slope = fit_line(currents, samples)
     return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(currents, samples)) / FULL_SWING * 100
+
+
+def first_read_mv(currents, samples):
+    if len(currents) != READS or len(samples) != READS:
+        raise MeasureError(f"the first reads need {READS} currents and {READS} samples")
+    mean_x, mean_y, slope = fit_line(currents[2:], samples[2:])
+    return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(currents[:2], samples[:2])) * 1e3
 
 
 def frame_window(table):
@@ -199,9 +214,11 @@ def main(arguments):
         table = read_table(paths[0])
         currents = read_currents(paths[1])
         results = reads(table)
+        samples = [bus for bus, _, _, _ in results]
         figures = {
             "read_error_pct": read_error_pct(results),
-            "nonlinearity_pct": nonlinearity_pct(currents, [bus for bus, _, _, _ in results]),
+            "nonlinearity_pct": nonlinearity_pct(currents, samples),
+            "first_read_mv": first_read_mv(currents, samples),
             "power_per_pixel_uw": power_per_pixel_uw(table, currents),
         }
     except MeasureError as error:

@@ -169,8 +169,11 @@ module column_model #(
     real selected_at;
     bit  settling = 1'b0;
 
+    // the holds start at VCOL too, because SEL[1] puts hold 1 on the bus in clock 2 of the first
+    // frame, before any TRACK has written it
     initial begin
         bus = VCOL;
+        hold = '{VCOL, VCOL};
         from_level = VCOL;
         selected_at = 0.0;
     end

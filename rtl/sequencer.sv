@@ -87,8 +87,10 @@ module sequencer #(
         return in_range(c, 2, 17) ? (c[0] ? 2'b10 : 2'b01) : 2'b00;
     endfunction
 
+    // sel and cs start in clock 2 on hold 1, which still has read 15 of the last frame, so read 0
+    // reaches the bus by a swap of holds with cs closed, as every other read does
     function automatic logic [1:0] sel_whole(input logic [5:0] c);
-        return in_range(c, 3, 18) ? (c[0] ? 2'b01 : 2'b10) : 2'b00;
+        return in_range(c, 2, 18) ? (c[0] ? 2'b01 : 2'b10) : 2'b00;
     endfunction
 
     // outputs that change on both edges are the xor of a rising-edge and a falling-edge flop
@@ -124,8 +126,8 @@ module sequencer #(
             cs  <= 1'b0;
             sel <= 2'b00;
         end else begin
-            cw  <= in_range(count_next, 1, 18);
-            cs  <= in_range(count_next, 3, 18);
+            cw  <= in_range(count_next, 0, 18);
+            cs  <= in_range(count_next, 2, 18);
             sel <= sel_whole(count_next);
         end
     end

@@ -54,8 +54,15 @@ xld_test_en VDD VSS seq_test_en TEST_EN TEST_EN_B line_driver
 xld_frame VDD VSS seq_frame FRAME FRAME_B line_driver
 xld_valid VDD VSS seq_valid VALID VALID_B line_driver
 
-* estimated wire loads: COL from the quads to the master, and each line along the column
+* estimated wire loads, about 0.12 fF/um: COL from the quads to the master, the quads' bias lines
+* along the 240 um of the column, NB and MOUT between the master, slave and bias block, and each
+* switch line along the column
 cw_col COL VSS 40f
+cw_pbq PBQ VSS 30f
+cw_vcl VCL VSS 30f
+cw_tgate TGATE VSS 30f
+cw_nb NB VSS 10f
+cw_mout MOUT VSS 10f
 cw_rst0 RST_B0 VSS 30f
 cw_rst1 RST_B1 VSS 30f
 cw_rst2 RST_B2 VSS 30f

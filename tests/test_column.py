@@ -125,6 +125,39 @@ def test_two_currents_are_refused():
         column.nonlinearity_pct(currents, [0.5 + 3e6 * i for i in currents])
 
 
+def line_with_first_reads(first, second):
+    samples = [0.4 + 3.3e6 * i for i in SPREAD]
+    samples[0] += first
+    samples[1] += second
+    return samples
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -1e-3), (-1e-3, 3e-3), (-3e-3, 1e-3)])
+def test_first_read_takes_the_larger_residual(first, second):
+    assert column.first_read_mv(SPREAD, line_with_first_reads(first, second)) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_first_read_ignores_reads_0_and_1_in_the_line():
+    # a whole-line fit would pull toward the offset reads and read less than 6 mV
+    assert column.first_read_mv(SPREAD, line_with_first_reads(6e-3, 6e-3)) == pytest.approx(6.0, abs=1e-6)
+
+
+def test_first_reads_on_the_line_read_zero():
+    assert column.first_read_mv(SPREAD, line_with_first_reads(0.0, 0.0)) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("currents, samples", [
+    ([100e-9, 100e-9] + [200e-9, 300e-9] * 7, [0.5] * 16),
+    (SPREAD[:15], line_with_first_reads(3e-3, 0.0)[:15]),
+    (SPREAD, line_with_first_reads(3e-3, 0.0)[:15]),
+    (SPREAD + [400e-9], line_with_first_reads(3e-3, 0.0) + [1.7]),
+    ([], []),
+])
+def test_first_read_refuses_what_no_line_fits(currents, samples):
+    with pytest.raises(column.MeasureError):
+        column.first_read_mv(currents, samples)
+
+
 def test_power_counts_supply_and_references_less_detectors():
     table = synthetic(SPREAD, 0.6e-12, 0.6e-12, supply=5e-6)
     assert column.power_per_pixel_uw(table, SPREAD) == pytest.approx(VDD * 5e-6 / 16 * 1e6, rel=1e-3)
@@ -143,12 +176,23 @@ def test_cli_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["read_error_pct"]) < 0.05
     assert float(figures["nonlinearity_pct"]) < 0.05
+    assert float(figures["first_read_mv"]) < 0.5
+
+
+def test_cli_prints_the_first_read_offset(tmp_path):
+    write(synthetic(SPREAD, 0.6e-12, 0.6e-12, bus_error={0: 0.003, 1: -0.001}), tmp_path / "column.dat")
+    (tmp_path / "currents.dat").write_text("iph " + " ".join(f"{i:.6e}" for i in SPREAD) + "\n")
+    result = run_cli(str(tmp_path / "column.dat"), str(tmp_path / "currents.dat"))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["first_read_mv"]) == pytest.approx(3.0, abs=0.1)
 
 
 def test_cli_fails_on_a_missing_file(tmp_path):
     result = run_cli(str(tmp_path / "none.dat"), str(tmp_path / "none.txt"))
     assert result.returncode != 0
     assert "read_error_pct" not in result.stdout
+    assert "first_read_mv" not in result.stdout
 
 
 def test_cli_fails_on_a_garbled_table(tmp_path):

@@ -95,10 +95,16 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     period = 200_000
     start = [time for time, value in dump.signal("dut.count").changes if value == "000000"][1]
 
-    # CW over clocks 1 to 18, TX of read 0 in phase B of clock 2, RST of read 0 released in phase B of clock 32
-    cw = dump.signal("sequencer_dump.cw").steps(start, start + 40 * period)
-    assert cw == [(start, "0"), (start + period, "1"), (start + 19 * period, "0")]
-    tx = dump.signal("sequencer_dump.tx").steps(start, start + 40 * period, 0)
+    # CW over clocks 0 to 18, CS and SEL over clocks 2 to 18 with SEL[1] in clock 2, TX of read 0 in phase B
+    # of clock 2, RST of read 0 released in phase B of clock 32
+    last = start + 40 * period - 1
+    cw = dump.signal("sequencer_dump.cw").steps(start, last)
+    assert cw == [(start, "1"), (start + 19 * period, "0")]
+    cs = dump.signal("sequencer_dump.cs").steps(start, last)
+    assert cs == [(start, "0"), (start + 2 * period, "1"), (start + 19 * period, "0")]
+    sel = dump.signal("sequencer_dump.sel").steps(start, start + 4 * period)
+    assert sel == [(start, "00"), (start + 2 * period, "10"), (start + 3 * period, "01"), (start + 4 * period, "10")]
+    tx = dump.signal("sequencer_dump.tx").steps(start, last, 0)
     assert tx == [(start, "0"), (start + 5 * period // 2, "1"), (start + 3 * period, "0")]
-    rst = dump.signal("sequencer_dump.rst").steps(start, start + 40 * period, 0)
+    rst = dump.signal("sequencer_dump.rst").steps(start, last, 0)
     assert rst == [(start, "0"), (start + 3 * period, "1"), (start + 65 * period // 2, "0")]

@@ -47,12 +47,12 @@ C {lab_pin.sym} 320 770 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 320 830 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 280 800 0 0 {name=l19 lab=PBQ}
 C {lab_pin.sym} 320 800 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mcnb L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mcnb L=10 W=30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 830 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NB}
 C {lab_pin.sym} 620 800 0 0 {name=l74 lab=VSS}
-T {decoupling, about 0.6 pF on IBIAS and NB and 1 pF on PBQ} -40 860 0 0 0.2 0.2 {}
+T {decoupling, about 0.6 pF on IBIAS, 1 pF on PBQ, and 1.8 pF on NB, which halves the kick of the master's and slave's tail switches at wake} -40 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {three bias units, so the regulator slews the TGATE line in a few microseconds} -40 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
@@ -126,6 +126,22 @@ C {lab_pin.sym} 2120 430 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 2080 400 0 0 {name=l90 lab=VCL}
 C {lab_pin.sym} 2120 400 0 0 {name=l91 lab=VSS}
 T {decoupling, about 0.35 pF on VCL} 2060 460 0 0 0.2 0.2 {}
+C {capa.sym} 0 1900 0 0 {name=Cw_nb m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1870 0 0 {name=lw0a lab=NB}
+C {lab_pin.sym} 0 1930 0 0 {name=lw0b lab=VSS}
+C {capa.sym} 200 1900 0 0 {name=Cw_pbq m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1870 0 0 {name=lw1a lab=PBQ}
+C {lab_pin.sym} 200 1930 0 0 {name=lw1b lab=VSS}
+C {capa.sym} 400 1900 0 0 {name=Cw_tgate m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1870 0 0 {name=lw2a lab=TGATE}
+C {lab_pin.sym} 400 1930 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 600 1900 0 0 {name=Cw_vcl m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1870 0 0 {name=lw3a lab=VCL}
+C {lab_pin.sym} 600 1930 0 0 {name=lw3b lab=VSS}
+C {capa.sym} 800 1900 0 0 {name=Cw_pd m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1870 0 0 {name=lw4a lab=PD}
+C {lab_pin.sym} 800 1930 0 0 {name=lw4b lab=VSS}
+T {estimated wire loads until the bias block is drawn, about 0.1 fF/um of metal over each net's runs in the block} -120 1960 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=IBIAS}

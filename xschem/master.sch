@@ -27,18 +27,18 @@ C {lab_pin.sym} 880 0 0 0 {name=l14 lab=COL}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDL}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
 T {long, so the first stage has gain and D sits close to X} 1080 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDL}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mout_p L=0.15 W=0.85 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDDO}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
@@ -98,13 +98,20 @@ C {lab_pin.sym} -20 600 0 0 {name=l64 lab=CW}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l66 lab=VSS}
 T {cuts Mout_n in sleep, so G2 keeps its level} -120 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=Msleep_x L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 600 0 0 {name=Mcw_load L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 280 600 0 0 {name=l68 lab=CW}
-C {lab_pin.sym} 320 630 0 0 {name=l69 lab=X}
+C {lab_pin.sym} 280 600 0 0 {name=l68 lab=CW_B}
+C {lab_pin.sym} 320 630 0 0 {name=l69 lab=VDDL}
 C {lab_pin.sym} 320 600 0 0 {name=l70 lab=VDD}
+T {with the tail and output switches, leaves X, D, G2 and OUT floating at their working levels in sleep; high Vt leaks least when hot} 160 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 600 0 0 {name=Mcw_outp L=0.15 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=CW_B}
+C {lab_pin.sym} 2420 630 0 0 {name=l103 lab=VDDO}
+C {lab_pin.sym} 2420 600 0 0 {name=l104 lab=VDD}
+T {cuts Mout_p and Msense_p in sleep, about 25 mV at the largest slewing current} 2280 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=Msense_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 620 570 0 0 {name=l71 lab=VDDO}
 C {lab_pin.sym} 580 600 0 0 {name=l72 lab=X}
 C {lab_pin.sym} 620 630 0 0 {name=l73 lab=TB}
 C {lab_pin.sym} 620 600 0 0 {name=l74 lab=VDD}
@@ -128,8 +135,13 @@ C {lab_pin.sym} 1520 600 0 0 {name=l86 lab=VSS}
 T {adds tail current while Mout_n sinks} 1380 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l87 lab=X}
-C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=OUT}
+C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=CZ}
 T {Miller, 60 fF} 1680 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 600 0 0 {name=Rz L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 570 0 0 {name=l105 lab=CZ}
+C {lab_pin.sym} 2700 630 0 0 {name=l106 lab=OUT}
+C {lab_pin.sym} 2680 600 0 0 {name=l107 lab=VSS}
+T {about 20 kohm, a zero that keeps phase A above 60 degrees with the column's 165 fF on COL} 2580 660 0 0 0.2 0.2 {}
 C {vsource.sym} 2100 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l89 lab=MOUT}
 C {lab_pin.sym} 2100 630 0 0 {name=l90 lab=OUT}
@@ -148,6 +160,28 @@ C {lab_pin.sym} 620 870 0 0 {name=l97 lab=MOUT}
 C {lab_pin.sym} 580 900 0 0 {name=l98 lab=MRST_B}
 C {lab_pin.sym} 620 930 0 0 {name=l99 lab=COL}
 C {lab_pin.sym} 620 900 0 0 {name=l100 lab=VDD}
+C {capa.sym} 0 1200 0 0 {name=Cw_col m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1170 0 0 {name=lw0a lab=COL}
+C {lab_pin.sym} 0 1230 0 0 {name=lw0b lab=VSS}
+C {capa.sym} 200 1200 0 0 {name=Cw_mout m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1170 0 0 {name=lw1a lab=MOUT}
+C {lab_pin.sym} 200 1230 0 0 {name=lw1b lab=VSS}
+C {capa.sym} 400 1200 0 0 {name=Cw_x m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1170 0 0 {name=lw2a lab=X}
+C {lab_pin.sym} 400 1230 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 600 1200 0 0 {name=Cw_g2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1170 0 0 {name=lw3a lab=G2}
+C {lab_pin.sym} 600 1230 0 0 {name=lw3b lab=VSS}
+C {capa.sym} 800 1200 0 0 {name=Cw_d m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1170 0 0 {name=lw4a lab=D}
+C {lab_pin.sym} 800 1230 0 0 {name=lw4b lab=VSS}
+C {capa.sym} 1000 1200 0 0 {name=Cw_src m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1170 0 0 {name=lw5a lab=SRC}
+C {lab_pin.sym} 1000 1230 0 0 {name=lw5b lab=VSS}
+C {capa.sym} 1200 1200 0 0 {name=Cw_vq m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1170 0 0 {name=lw6a lab=VQ}
+C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
+T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}

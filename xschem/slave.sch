@@ -231,6 +231,31 @@ C {lab_pin.sym} 880 1500 0 0 {name=l164 lab=CS_B}
 C {lab_pin.sym} 920 1530 0 0 {name=l165 lab=DB}
 C {lab_pin.sym} 920 1500 0 0 {name=l166 lab=VSS}
 T {DB drops to about 0.5 V at ss, too low for Mrefresh_p alone} 780 1560 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=Cw_inn m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1770 0 0 {name=lw0a lab=INN}
+C {lab_pin.sym} 0 1830 0 0 {name=lw0b lab=VSS}
+C {capa.sym} 200 1800 0 0 {name=Cw_sout m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1770 0 0 {name=lw1a lab=SOUT}
+C {lab_pin.sym} 200 1830 0 0 {name=lw1b lab=VSS}
+C {capa.sym} 400 1800 0 0 {name=Cw_t0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 1770 0 0 {name=lw2a lab=T0}
+C {lab_pin.sym} 400 1830 0 0 {name=lw2b lab=VSS}
+C {capa.sym} 600 1800 0 0 {name=Cw_t1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1770 0 0 {name=lw3a lab=T1}
+C {lab_pin.sym} 600 1830 0 0 {name=lw3b lab=VSS}
+C {capa.sym} 800 1800 0 0 {name=Cw_b0 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1770 0 0 {name=lw4a lab=B0}
+C {lab_pin.sym} 800 1830 0 0 {name=lw4b lab=VSS}
+C {capa.sym} 1000 1800 0 0 {name=Cw_b1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1770 0 0 {name=lw5a lab=B1}
+C {lab_pin.sym} 1000 1830 0 0 {name=lw5b lab=VSS}
+C {capa.sym} 1200 1800 0 0 {name=Cw_db m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1770 0 0 {name=lw6a lab=DB}
+C {lab_pin.sym} 1200 1830 0 0 {name=lw6b lab=VSS}
+C {capa.sym} 1400 1800 0 0 {name=Cw_dn m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 1770 0 0 {name=lw7a lab=DN}
+C {lab_pin.sym} 1400 1830 0 0 {name=lw7b lab=VSS}
+T {estimated wire loads until the slave is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1860 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=MOUT}
