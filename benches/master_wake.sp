@@ -77,8 +77,13 @@ xtx_p INT TX_B COL vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.8
 xeven col track0 track_b0 mrst mrst_b standin vint={vint_even}
 xodd col track1 track_b1 mrst mrst_b standin vint={vint_odd}
 
-* COL: 40 fF of wire to the master and 31 fF of extracted wiring in each of the four quads
-ccol col 0 165f
+* COL: 40 fF of wire to the master and, in each of the four quads, its extracted wiring: 13.4 fF to
+* VRST, 2.6 fF to TGATE and about 17 fF to quiet nets
+vvrst vrst_src 0 1.6
+rvrst vrst_src vrst 100
+ccol col 0 108f
+ccol_vrst col vrst 54f
+ccol_tgate col tgate 10f
 
 xmaster vdd vss col vcol mout mrst mrst_b cw cw_b nb master
 xslave vdd vss mout vcol bus track0 track1 track_b0 track_b1 sel0 sel1 sel_b0 sel_b1 cs cs_b cw cw_b nb slave

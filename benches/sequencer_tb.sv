@@ -39,6 +39,8 @@ module sequencer_case #(
     typedef logic [41:0] outputs_t;
     localparam int RST = 26;
     localparam int TX = 10;
+    localparam int MRST_BIT = 9;
+    localparam int TRACK = 7;
     localparam int CW_BIT = 3;
     localparam int TEST_EN_BIT = 2;
     localparam int VALID_BIT = 0;
@@ -76,12 +78,12 @@ module sequencer_case #(
             tr[j] = phase_b && c >= 2 && c <= 17 && (c - 2) % 2 == j;
             se[j] = c >= 2 && c <= 18 && (c + 1) % 2 == j;
         end
-        return {r, t, !phase_b && c >= 2 && c <= 17, tr, se, c >= 2 && c <= 18, c <= 18, test,
+        return {r, t, !(phase_b && c >= 2 && c <= 17), tr, se, c >= 2 && c <= 18, c <= 18, test,
                 c == FIRST_READ, valid_now};
     endfunction
 
     function automatic outputs_t reset_state();
-        return {16'hffff, 26'h0};
+        return {16'hffff, 16'h0, 1'b1, 9'h0};
     endfunction
 
     // no unknown level and no change away from the right edge
@@ -229,6 +231,9 @@ module sequencer_case #(
 
             for (int phase = 0; phase < 2; phase++) begin
                 outputs_t want;
+                if (samples[2 * i + phase][MRST_BIT] !== 1'b0
+                    && (samples[2 * i + phase][TX +: 16] !== '0 || samples[2 * i + phase][TRACK +: 2] !== '0))
+                    fail($sformatf("mrst high with tx or track in clock %0d phase %s", c, phase ? "B" : "A"));
                 want = (i < anchor - FRAME + 20) ? reset_state() : expected(c, phase, test, valid_now);
                 if (samples[2 * i + phase] !== want) begin
                     failures++;

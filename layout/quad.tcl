@@ -101,6 +101,11 @@ proc term {name {axis xy}} {
 # shared lines on metal 4 from the bottom edge to the top edge, and their straps to the pixels
 set lines {COL {22.2 0.4} VRST {23.0 0.4} TGATE {23.8 0.4} VCL {24.6 0.4} VDD {25.8 1.0} VSS {27.4 1.6} VREF {31.32 0.4} PBQ {32.6 0.4}}
 
+# heights of the band of drops from the shared lines to the pixels; VDD lies next to the row lines so
+# that COL does not, since a reset row beside COL put its edges on the transfers of reads 0 and 1
+set drops {VDD 55.2 VRST 54.55 COL 53.9 INT 53.25 TGATE 52.6 VSS 51.95 VCL 51.3}
+set vdd_drop [dict get $drops VDD]
+
 # Common-centroid amplifier. The input PMOS, two W=2 units a branch, sit in seven columns in rows A
 # and B, which share their sources (TAIL) on y = 30, and row B is the point image of row A. The
 # cascodes and loads, four W=0.5 units a branch with each cascode over its load, sit in fourteen
@@ -287,8 +292,8 @@ set tail [expr {[term Mtail.d y] - $w / 2.0 + 0.3}]
 for {set i 0} {$i <= $nf} {incr i} {
     set x [expr {[lindex $ends 0] + $i * $pitch}]
     if {$i % 2} {
-        vline m1 $x [term Mtail.d y] 53.9 0.23
-        stack $x 53.9 1 3
+        vline m1 $x [term Mtail.d y] $vdd_drop 0.23
+        stack $x $vdd_drop 1 3
     } else {
         via 1 $x $tail
     }
@@ -306,8 +311,8 @@ hline m2 $y $x 20.675 0.26
 vline m2 20.675 45.0 $y 0.26
 via 1 20.675 45.0
 lassign [term Mbias.s] x y
-vline m1 $x $y 53.9 0.3
-via 1 $x 53.9
+vline m1 $x $y $vdd_drop 0.3
+via 1 $x $vdd_drop
 hline m1 51.735 37.9 $x 0.23
 
 # Cmx and Mshunt: TAIL along its strap, X from the top drain channel
@@ -333,7 +338,6 @@ dict for {net place} $lines {
     vline m4 $x 0 60 $w
     pin $net m4 $x 0.5
 }
-set drops {COL 55.2 VRST 54.55 VDD 53.9 INT 53.25 TGATE 52.6 VSS 51.95 VCL 51.3}
 foreach half {0 1} {
     set my $half
     foreach {net y} $drops {
@@ -419,8 +423,8 @@ proc pixel {n} {
     via 1 $x $y
     hline m2 $y $x $det
     lassign [term ${p}Mcl.d] x y
-    vline m1 $x $y 53.9
-    via 1 $x 53.9
+    vline m1 $x $y $::vdd_drop
+    via 1 $x $::vdd_drop
     lassign [term ${p}Mcl.gt] x y
     vline m1 $x $y 51.3 0.23
     via 1 $x 51.3
@@ -462,8 +466,8 @@ proc pixel {n} {
     }
     rect nwell 7.6 56.2 13.3 60.0
     tap ntap 7.915 56.8 8.085 59.0
-    vline m1 8.0 53.9 56.8 0.23
-    via 1 8.0 53.9
+    vline m1 8.0 $::vdd_drop 56.8 0.23
+    via 1 8.0 $::vdd_drop
 
     # substrate tap beside the switches
     tap ptap 18.9 53.0 19.07 58.0

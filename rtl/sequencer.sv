@@ -102,12 +102,14 @@ module sequencer #(
     logic [BOTH-1:0] fall_half;
     logic [BOTH-1:0] both;
 
-    assign want_a = {rst_a(count_next), 16'b0, in_range(count_next, 2, 17), 2'b00};
-    assign want_b = {rst_b(count), tx_b(count), 1'b0, track_b(count)};
+    // mrst is released only while a read transfers, so the master sleeps and wakes in reset with
+    // COL held at VCOL and has settled from its sleep by the first transfer
+    assign want_a = {rst_a(count_next), 16'b0, 1'b1, 2'b00};
+    assign want_b = {rst_b(count), tx_b(count), !in_range(count, 2, 17), track_b(count)};
 
     // each flop reads the other one, which is steady at its own edge
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) rise_half <= {16'hffff, {(BOTH - 16){1'b0}}};
+        if (!reset_n) rise_half <= {16'hffff, 16'h0000, 1'b1, 2'b00};
         else          rise_half <= want_a ^ fall_half;
     end
 

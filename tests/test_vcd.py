@@ -96,7 +96,7 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     start = [time for time, value in dump.signal("dut.count").changes if value == "000000"][1]
 
     # CW over clocks 0 to 18, CS and SEL over clocks 2 to 18 with SEL[1] in clock 2, TX of read 0 in phase B
-    # of clock 2, RST of read 0 released in phase B of clock 32
+    # of clock 2, RST of read 0 released in phase B of clock 32, MRST released in phase B of clocks 2 to 17
     last = start + 40 * period - 1
     cw = dump.signal("sequencer_dump.cw").steps(start, last)
     assert cw == [(start, "1"), (start + 19 * period, "0")]
@@ -108,3 +108,6 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     assert tx == [(start, "0"), (start + 5 * period // 2, "1"), (start + 3 * period, "0")]
     rst = dump.signal("sequencer_dump.rst").steps(start, last, 0)
     assert rst == [(start, "0"), (start + 3 * period, "1"), (start + 65 * period // 2, "0")]
+    mrst = dump.signal("sequencer_dump.mrst").steps(start, last)
+    released = [[(start + (2 * c + 1) * period // 2, "0"), (start + (c + 1) * period, "1")] for c in range(2, 18)]
+    assert mrst == [(start, "1")] + [step for pair in released for step in pair]

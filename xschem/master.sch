@@ -56,14 +56,9 @@ T {about 0.1 pF} -120 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mbias_sink L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l35 lab=QP}
 C {lab_pin.sym} 280 300 0 0 {name=l36 lab=NB}
-C {lab_pin.sym} 320 330 0 0 {name=l37 lab=NQ}
+C {lab_pin.sym} 320 330 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l38 lab=VSS}
 T {100 nA from NB} 180 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Mcw_bias L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l39 lab=NQ}
-C {lab_pin.sym} 580 300 0 0 {name=l40 lab=CW}
-C {lab_pin.sym} 620 330 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 620 300 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mbias_diode L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 880 300 0 0 {name=l44 lab=QP}
@@ -74,7 +69,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=QP}
 C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VQ}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VDD}
-T {small, so VQ is back within a clock of CW} 1080 360 0 0 0.2 0.2 {}
+T {small; on in sleep too, so G2's refresh level is ready at wake} 1080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mqbias L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=VQ}
 C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=VQ}
@@ -103,7 +98,7 @@ C {lab_pin.sym} 320 570 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 280 600 0 0 {name=l68 lab=CW_B}
 C {lab_pin.sym} 320 630 0 0 {name=l69 lab=VDDL}
 C {lab_pin.sym} 320 600 0 0 {name=l70 lab=VDD}
-T {with the tail and output switches, leaves X, D, G2 and OUT floating at their working levels in sleep; high Vt leaks least when hot} 160 660 0 0 0.2 0.2 {}
+T {with the tail and output switches, leaves X, D and G2 floating near their working levels in sleep; high Vt leaks least when hot} 160 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 600 0 0 {name=Mcw_outp L=0.15 W=8 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=CW_B}
@@ -182,6 +177,17 @@ C {capa.sym} 1200 1200 0 0 {name=Cw_vq m=1 value=2f footprint=1206 device="ceram
 C {lab_pin.sym} 1200 1170 0 0 {name=lw6a lab=VQ}
 C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
 T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_col L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l108 lab=COL}
+C {lab_pin.sym} 880 900 0 0 {name=l109 lab=MRST}
+C {lab_pin.sym} 920 930 0 0 {name=l110 lab=VCOL}
+C {lab_pin.sym} 920 900 0 0 {name=l111 lab=VSS}
+T {holds COL at VCOL while the master resets, so the master wakes from its sleep against VCOL and not through COL} 780 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mhold_colp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l112 lab=VCOL}
+C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=MRST_B}
+C {lab_pin.sym} 1220 930 0 0 {name=l114 lab=COL}
+C {lab_pin.sym} 1220 900 0 0 {name=l115 lab=VDD}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
