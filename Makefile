@@ -11,7 +11,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # benches and post scripts call python3: use Debian's, which carries pytest and matplotlib
 export PATH := $(CURDIR)/build/bin:$(PATH)
 
-.PHONY: all deps netlists sequencer column extra crossings mismatch recovery test unit signoff clean
+.PHONY: all deps netlists sequencer column column_crossing extra crossings mismatch recovery test unit signoff clean
 
 all: netlists sequencer
 
@@ -63,6 +63,10 @@ crossings: deps netlists sequencer layout
 	  --out build/crossings/loop
 	signoff sim signoff/crossings.toml test_mode master_step master_loop slave_step slave_loop itest_loop \
 	  line_driver --corner $(CROSSINGS) --out build/crossings/blocks
+
+# the whole column at ff, 1.62 V, 70 C, a crossing that no CI corner holds
+column_crossing: deps netlists sequencer layout
+	signoff sim signoff/crossings.toml column --corner ff_hot_lowv --out build/crossings/column
 
 # mismatch beyond CI: the offset at a second draw of 30 samples, and the efficiency spread at 100 nA
 mismatch: deps netlists layout

@@ -172,3 +172,123 @@ Two more cases were found while the crossings were run, and are kept in the cros
 configuration: the transfer gate's PMOS leaking from INT to COL where VRST is close to VDD
 (row dark_pixel_leakage), and the master and slave benches' stand-in switches, which followed the
 pixel's own transfer gate once it changed (see the design notes).
+
+Third round
+-----------
+
+The landed column, with its drawn quad, model and flow, was read side by side with its benches
+and short decks were re-run, hunting faults that no row showed because a block was judged on a
+bench that did not hold it as the frame does. The fourth round read the revised plan and the work
+that follows it. Rows marked open are carried by that later work, which names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Status
+     - Fix in the design
+     - Covered by
+   * - R17
+     - The detector pads sit off the 30 um grid (centres alternate 15.4 and 44.6 um apart along
+       the column) and have no passivation opening.
+     - Open
+     - Pads centred on their pixels under an opening, with the next layout work.
+     -
+   * - R18
+     - The master's output gate floated while CW was low, so at wake COL fell 0.42 V or sat
+       0.27 V above VCOL until the first MRST, and COL's wiring crosses every quad's bias lines.
+     - Closed
+     - The master sleeps and wakes in reset. MRST is asserted whenever no pixel transfers, a
+       transmission gate on MRST holds COL at VCOL meanwhile, switches in the supply paths of
+       the first stage and the output devices stop their currents, so X, D and G2 keep their
+       levels, and the class-AB bias branch stays on. CW rises in clock 0, two clocks before
+       the first transfer.
+     - Row master_wake (COL's largest excursion in the clock after CW rises, at most 20 mV) on
+       the bench master_wake at every corner, which sleeps the master 4.2 us as the frame does,
+       with the sequencer, the slave and the bias block, and COL loaded with the quads'
+       extracted neighbours.
+   * - R19
+     - The first read's shortfall was in the readout: read 0's bus sat 3.8 mV (tt) to 8.6 mV
+       (ss_cold) under the line through the other reads while its INT swing was 0.66 mV under.
+     - See the row
+     - Two causes were found and removed. COL's drop in the quad ran beside the reset rows of
+       pixels 1 and 3 (2.1 fF each), and the releases of reads 10 and 11 fall on the transfers
+       of reads 0 and 1; the VDD drop now lies between them. The slave's reset switch opened
+       on the edge that selected read 0; CS and SEL now start in clock 2 on the other hold, so
+       read 0 reaches the bus by a swap of holds like every other read. NB carries 1.8 pF, which
+       halves the tail switches' kick at wake.
+     - Row first_read (reads 0 and 1 against the line through reads 2 to 15, at most 2 mV) on
+       the column bench at every corner.
+   * - R20
+     - master_step, master_loop and noise_master loaded COL with 60 fF, the schematics and the
+       lines between blocks carried no wire load, and slave_wake slept 1.1 us and raised CW
+       with SEL and CS.
+     - Closed
+     - COL carries 165 fF on those benches. The master, slave and bias schematics carry
+       estimated wire loads, and spice/column.spice loads PBQ, VCL, TGATE, NB and MOUT.
+       slave_wake sleeps 4.2 us and raises CW two clocks before SEL and CS. With COL at 165 fF
+       the master's phase A fell to 58.6 degrees at ff_hot, so a 20 kohm poly resistor now sits
+       in series with its Miller capacitor.
+     - master_step, master_loop, slave_wake at every corner; the column at ff, 1.62 V, 70 C
+       (``make column_crossing``), recorded in the design notes.
+   * - R21
+     - Nothing compares the model's bus with the transistors, and it is 8.8 to 23.8 mV off.
+     - Open
+     - With the model's bus comparison in the next work.
+     -
+   * - R22
+     - The void frame after TEST_EN reads high on transistors, while the model and the
+       datasheet say low.
+     - Open
+     - With test-mode entry in the next work.
+     -
+   * - R23
+     - The fault master_feedback_cap reran the 14.5-minute column bench.
+     - Closed
+     - The fault fails the project row master_bow (master_step's middle read against the line
+       through its two ends, at most 2 mV), which prints 1000 when the master's output span is
+       not its input span within 10%.
+     - The faults check; the whole CI run's time, recorded in the README and design notes.
+   * - R24
+     - Ca drawn as Cint's MIM square with the same wiring would read a gain of about 1.07.
+     - Open
+     - With the master's layout.
+     -
+   * - R25
+     - Faults that patch only a drawn block's schematic change no figure.
+     - Open
+     - With the master's and slave's layout.
+     -
+   * - R26
+     - A bus comparison fitted on the run that judges it cannot fail.
+     - Open
+     - With the model's bus comparison.
+     -
+   * - R27
+     - Redrawn schematics that label only their ports rename the nets that benches probe.
+     - Open
+     - With the redrawn schematics.
+     -
+   * - R28
+     - A pad centred on its pixel lies over Cint, and no metal is free for a shield.
+     - Open
+     - With the pads.
+     -
+
+Lesser notes of the third round:
+
+- COL beside the reset rows of pixels 1 and 3: moved (R19). The largest coupling of COL in the
+  extracted quad is now 13.4 fF to VRST; to every row line it is under 0.3 fF.
+- Neighbouring loops coupling through their exit joins (AMP1 to AMP3, 5.0 fF): not changed. The
+  injection loop's phase margin and the quad's offset are judged on the extracted quad and hold.
+- Unequal metal over the load rows' gates: not changed, for the same reason, and left to the
+  layout work on the pads.
+- NREF, a 2 Mohm diode stack without decoupling: not changed. With COL held at VCOL through the
+  sleep and the wake, the wake no longer reaches it through COL.
+- The injection loop bench runs with every pixel in reset: not changed. The column bench carries
+  every loop through whole windows.
+- The quad's shunt idles 72% of its tail: not changed. The reserve is what feeds an over-range
+  branch and an unbonded pixel at test-mode entry.
+- The noise paragraph of the datasheet now names what sets the master's held noise.
