@@ -105,17 +105,17 @@ clock 20 with every pixel in reset, so the first frame is whole.
    * - Signal
      - Asserted
    * - CW (master and slave awake)
-     - clocks 1 to 18
+     - clocks 0 to 18
    * - MRST (master reset)
-     - phase A of clocks 2 to 17
+     - always, except phase B of clocks 2 to 17
    * - TX of read k
      - phase B of clock 2 + k
    * - TRACK[k mod 2]
      - phase B of clock 2 + k
    * - SEL[k mod 2]
-     - clock 3 + k
+     - clock 3 + k, and SEL[1] in clock 2
    * - CS (bus driven)
-     - clocks 3 to 18; read k is on the bus in clock 3 + k
+     - clocks 2 to 18; read k is on the bus in clock 3 + k
    * - RST of read k
      - from the start of clock 3 + k to the start of phase B of clock (k - 8) mod 40
    * - TEST_EN
@@ -129,6 +129,10 @@ clock 20 with every pixel in reset, so the first frame is whole.
 
 One frame of the sequencer with TEST_REQ raised in clock 8 (``make timing_png``: Icarus, RTL).
 TEST_EN follows at clock 20, and the next frame is void.
+
+In clock 2 the slave drives the bus with hold 1, which still holds read 15 of the previous frame,
+so that read 0 reaches the bus by a swap of holds with CS already closed, as every later read does.
+The bus is valid only in clocks 3 to 18.
 
 Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
@@ -170,6 +174,26 @@ therefore keeps its loop and its DET, and its neighbours read as before.
 At the end of a 300 nA window INT sits at 0.67 V at tt, 0.76 V at ss_cold and 0.55 V at ff_hot
 (low MIM), from VRST = 1.6 V (quad_efficiency, extracted quad). At tt the tail carries 325 nA,
 of which the shunt takes 226 nA, and the loads' bias 20 nA (operating point, schematic quad).
+
+Master and slave
+----------------
+
+The master is a two-stage amplifier with an NMOS input pair, a class-AB output whose NMOS gate G2
+rides on a capacitor from the first stage's output X and is refreshed to a bias level VQ in every
+reset, a Miller capacitor of about 60 fF in series with a 20 kohm poly resistor, and Ca from COL to
+MOUT. Ca is one MIM square sized to the drawn pixel's whole INT capacitance, Cint with its wiring.
+
+The master sleeps and wakes in reset. MRST is asserted whenever no pixel transfers, and a
+transmission gate on MRST then holds COL at VCOL, so the row lines that cross COL in the quads
+cannot move it while the master sleeps. While CW is low, switches in the supply paths of the first
+stage and of both output devices stop their currents and leave X and G2 near their working levels,
+and the class-AB bias branch stays on (300 nA). CW rises in clock 0, so the master settles in
+reset for two clocks before the first transfer. COL stays within 9.1 to 11.5 mV of VCOL in the
+clock after CW rises (master_wake, schematic master, slave and bias).
+
+The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
+inverting input stays at VCOL. It sleeps with the master and is in reset, a follower of VCOL,
+until CS closes in clock 2.
 
 Performance
 -----------
@@ -236,59 +260,80 @@ Performance
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
      - schematic
-     - 66.5
-     - 69.6
-     - 68.8
-     - 63.6
+     - 69.9
+     - 77.0
+     - 81.4
+     - 65.7
    * - Slave phase margin (degrees)
      - >= 60
      - schematic
-     - 82.0
-     - 83.1
-     - 82.9
+     - 81.7
+     - 82.2
      - 82.1
+     - 81.8
    * - Slave settling, 1 V to 1 mV (ns)
      - <= 200
      - schematic
-     - 107.1
-     - 128.9
-     - 125.1
-     - 110.7
+     - 109.5
+     - 130.3
+     - 127.1
+     - 113.9
    * - Column read error (% of 1 V)
      - <= 5
      - extracted quads
-     - 0.67
-     - 1.99
-     - 0.86
-     - 2.45
+     - 0.72
+     - 1.53
+     - 0.51
+     - 2.02
    * - Column nonlinearity (% of 1 V)
      - <= 1
      - extracted quads
-     - 0.49
-     - 0.67
-     - 0.39
+     - 0.16
+     - 0.37
+     - 0.38
      - 0.42
    * - Power per pixel (uW)
      - <= 1 at tt
      - extracted quads
-     - 0.84
+     - 0.95
      - 
      - 
      - 
    * - Slave wake (ns, stretch)
      - <= 200
      - schematic
-     - 68.5
-     - 58.0
-     - 73.0
-     - 78.0
+     - 60.1
+     - 83.6
+     - 103.6
+     - 75.6
    * - Slave standby (nA, stretch)
      - <= 50
      - schematic
-     - 25.3
-     - 26.1
-     - 31.1
-     - 24.6
+     - 9.0
+     - 9.4
+     - 10.9
+     - 8.8
+   * - COL's excursion from VCOL in the clock after CW rises (mV, project row)
+     - <= 20
+     - schematic master, slave, bias
+     - 9.7
+     - 9.0
+     - 11.8
+     - 11.2
+   * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
+     - <= 2
+     - extracted quads
+     - 2.09
+     - 5.20
+     - 5.22
+     - 5.04
+   * - Master's middle read against the line through its ends (mV, project row)
+     - <= 2
+     - schematic
+     - 0.22
+     - 0.13
+     - 0.10
+     - 0.65
    * - Model against transistors, INT at the end of the window (% of 1 V)
      - <= 1
      - model against the extracted quad
@@ -305,11 +350,16 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 12 to 14 minutes of analysis a corner, four corners at a time on eight
-cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the other corners
-were not run with mismatch. In the column the first read of a frame sits 2.9 to 6.7 mV under the
-line through the others (worst at ss_cold), which sets most of the nonlinearity.
+The column bench took 9.6 to 10.3 minutes of analysis a corner in the last whole run, four corners
+at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
+other corners were not run with mismatch.
 
+Reads 0 and 1 of a frame still leave the master about 2 mV further from VCOL than the line through
+the other reads, while their INT swings sit on it, so the project row first_read (at most 2 mV)
+is not met and stands on the pending list with the figures above. Over all sixteen reads the
+nonlinearity is 0.42% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
+holds, reads 0.81% read error, 0.20% nonlinearity and 1.84 mV on reads 0 and 1
+(``make column_crossing``, extracted quads).
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
 found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
@@ -335,8 +385,8 @@ and the extracted quad. The design notes give every figure of ``make crossings``
      - 2.48
      - ff_hot_lowv
 
-No row judges the benches below, so ``signoff run`` does not run them. Their figures come from
-``make extra`` (``signoff sim`` at each corner, schematic). The second column gives the target the
+No row judges the figures below. They come from ``make extra`` (``signoff sim`` at each corner,
+schematic); master_step's bow is the project row master_bow above. The second column gives the target the
 design was held to.
 
 .. list-table::
@@ -350,22 +400,16 @@ design was held to.
      - ff_hot
    * - ITEST regulator phase margin, least of 100 / 200 / 300 nA (degrees)
      - 50 or more
-     - 56.5
-     - 61.5
+     - 56.4
+     - 61.4
      - 57.2
-     - 50.7
+     - 50.6
    * - Master settling to 1 mV after TX closes (ns)
      - about 100 (phase B)
-     - 83.1
-     - 118.7
-     - 100.7
-     - 74.5
-   * - Master's middle read against the line through its ends (mV)
-     - 
-     - 0.18
-     - 0.11
-     - 0.08
-     - 0.58
+     - 90.3
+     - 119.5
+     - 107.1
+     - 79.5
    * - Line driver break-before-make (ns)
      - at least 1
      - 2.47
@@ -385,7 +429,8 @@ design was held to.
      - 347
      - 563
 
-At ss_cold the master is still 2.5 mV from its final level when phase B ends.
+At ss_cold the master is still 2.6 mV from its final level when phase B ends. The master's
+benches load COL with 165 fF, as the column does.
 
 Efficiency against current
 --------------------------
@@ -451,8 +496,8 @@ Power
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
 comes from a copy of the column bench at tt in which each group of blocks draws from its own
-0 V source off VDD (``make power``, extracted quads); its total, 0.838 uW a pixel, is the column
-bench's to 0.02%.
+0 V source off VDD (``make power``, extracted quads); its total, 0.950 uW a pixel, is the column
+bench's to 0.04%.
 
 .. list-table::
    :header-rows: 1
@@ -460,23 +505,21 @@ bench's to 0.02%.
    * - Part (tt, one column)
      - Power (uW)
    * - Four quads
-     - 3.52
+     - 3.51
    * - Master
-     - 3.44
+     - 4.98
    * - Slave
-     - 2.94
+     - 3.10
    * - Bias block
      - 0.83
    * - 42 line drivers
-     - 2.26
-   * - VRST (pedestal recharge and the detector currents during reset)
-     - 5.73
+     - 2.29
+   * - VRST, less the sixteen detector currents (3.2 uA)
+     - 0.04
    * - VREF, VCOL, IBIAS, ITEST
      - 0.45
-   * - Less the sixteen detector currents (3.2 uA)
-     - -5.76
    * - Total
-     - 13.40 (0.838 a pixel)
+     - 15.21 (0.950 a pixel)
 
 VRST supplies the detector current for the 29.5 clocks a frame that a pixel rests in reset, and
 recharges each Cint from VCOL to VRST after its transfer. While a pixel integrates, its detector
@@ -544,29 +587,33 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 281
      - 281
    * - Master reset, phase A
-     - 341
-     - 352
-     - 397
-     - 333
+     - 695
+     - 575
+     - 907
+     - 1117
    * - Master and hold capacitor, phase B
-     - 2988
-     - 2493
-     - 2950
-     - 3130
+     - 3091
+     - 2654
+     - 2510
+     - 3276
    * - Slave on the bus
-     - 1079
-     - 1178
-     - 1303
-     - 1021
+     - 1080
+     - 1180
+     - 1304
+     - 1022
    * - Total, root sum of squares
-     - 3755
-     - 3365
-     - 3861
-     - 3908
+     - 3886
+     - 3516
+     - 3629
+     - 4165
 
-The master in phase B holds 741 uV rms at tt (loop bandwidth 21.6 MHz) and dominates, followed by
-the shared amplifier, of whose noise 93% lies below 1 MHz, inside the injection loop's band. At
-a conversion gain of about 0.25 uV per electron, 3900 electrons are about 1 mV rms on the bus.
+The master in phase B holds 767 uV rms at tt and dominates, followed by the shared amplifier, of
+whose noise 93% lies below 1 MHz, inside the injection loop's band. The master's held noise is its
+amplifier's noise over the loop bandwidth (19.0 MHz at tt), which the Miller capacitor sets, and
+not the kT/C of its 0.35 pF hold capacitor, about 110 uV: with the Miller capacitor's area doubled,
+noise_master read 650 uV at 9.8 MHz (tt, a run outside CI). The master's reset noise includes the
+switch that holds COL at VCOL in phase A. At a conversion gain of about 0.25 uV per electron, 4200
+electrons are about 1 mV rms on the bus.
 
 Model
 -----
@@ -645,37 +692,37 @@ from ``make records``, which runs model_match at the four corners.
      - 1.0010
      - 0.9943
      - 0.9940
-     - 1.0070
+     - 1.0069
    * - OFFSET_MASTER (mV)
-     - 2.61
-     - -0.65
-     - 4.04
-     - 10.23
+     - 3.05
+     - -0.29
+     - 4.47
+     - 12.15
    * - MASTER_MAX (V)
-     - 1.800
-     - 1.620
-     - 1.620
-     - 1.873
+     - 1.782
+     - 1.605
+     - 1.605
+     - 1.874
    * - GAIN_SLAVE
-     - 0.9992
-     - 0.9975
-     - 0.9974
-     - 0.9999
+     - 0.9989
+     - 0.9973
+     - 0.9971
+     - 0.9995
    * - OFFSET_SLAVE (mV)
-     - 1.41
-     - 0.69
-     - 0.20
-     - 1.48
+     - 1.42
+     - 0.70
+     - 0.19
+     - 1.44
    * - BUS_MAX (V)
-     - 1.763
+     - 1.762
      - 1.584
      - 1.579
      - 1.925
    * - TAU_SLAVE (ns)
-     - 15.5
-     - 18.7
-     - 18.1
-     - 16.0
+     - 15.9
+     - 18.9
+     - 18.4
+     - 16.5
    * - INT at 300 nA, model / extracted quad (V)
      - 0.6659 / 0.6656
      - 0.7639 / 0.7634
@@ -689,8 +736,8 @@ from ``make records``, which runs model_match at the four corners.
 
 .. image:: transfer.png
 
-The model's bus against detector current at each corner, with the column bench's sixteen reads at
-tt on transistors (``make records`` and ``make column``, then ``make transfer_png``).
+The model's bus against detector current at each corner (``make records``), with the column
+bench's sixteen reads at tt on transistors from the last whole run (doc/plot_transfer.py).
 
 The records below run on the model with each corner's parameters (``make records``). The transfer
 curve steps from 0 to 450 nA by 5 nA. The long run is a hundred frames from RST_N with unbonded
@@ -708,18 +755,18 @@ settled frames of its mode.
    * - Slope of the bus (mV/nA)
      - 3.276
      - 2.907
-     - 2.906
-     - 3.704
+     - 2.905
+     - 3.702
    * - Bus, dark (V)
      - 0.262
      - 0.264
-     - 0.268
-     - 0.265
+     - 0.269
+     - 0.267
    * - Nonlinearity over 100 to 300 nA (% of 1 V)
      - 0.000
      - 0.000
      - 0.000
-     - 0.014
+     - 0.015
    * - Bus 1% of 1 V under the line from (nA)
      - 390
      - 435
@@ -729,12 +776,12 @@ settled frames of its mode.
      - 1.585
      - 1.545
      - 1.534
-     - 1.604
+     - 1.606
    * - Void frame after TEST_EN rises, worst read off its settled level (mV)
-     - 58.9
+     - 58.8
      - 52.3
      - 52.2
-     - 66.5
+     - 66.4
    * - First valid frame after it (mV)
      - 0.2
      - 0.2
@@ -742,10 +789,10 @@ settled frames of its mode.
      - 0.2
 
 The model's bus is straighter than the column's on transistors, because it does not carry the
-first read's shortfall (see Performance). Over range, the bus leaves the line where INT reaches
+first reads' offset (see Performance). Over range, the bus leaves the line where INT reaches
 the overflow device's knee, at 340 nA at ff_hot with its low MIM. In the model the void frames
 after RST_N and after TEST_EN falls read as settled, and only the frame after TEST_EN rises reads
-wrong, by up to 66.5 mV at ff_hot; VALID marks all three void.
+wrong, by up to 66.4 mV at ff_hot; VALID marks all three void.
 
 Start-up
 --------
@@ -760,7 +807,8 @@ Column waveforms
 .. image:: column_tt.png
 
 The bus and the integration node of read 1 (300 nA) over the last frame of the column bench at
-tt (``make column``; extracted quads, master, slave and bias from their schematics).
+tt in the last whole run (doc/plot_column.py; extracted quads, master, slave and bias from their
+schematics). In clock 2 the bus carries read 15 of the previous frame, and read 0 follows.
 
 Layout of the quad
 ------------------

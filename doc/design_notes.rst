@@ -122,10 +122,13 @@ at ff_hot in the first whole run, four benches at a time on eight cores, and 494
 at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and 0.757% with the
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
-With the four quads extracted (about 740 fF of wiring capacitance each) the bench takes 12 to 14
-minutes of analysis a corner, over the plan's 10, and ``bash .ci/run`` on a clean clone, with
-the three configurations and the unit tests, 16 minutes on eight cores. The quad's own benches stay under a minute, and
-test_mode, which cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
+With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
+minutes of analysis a corner. With the master sleeping in reset it takes 9.6 to 10.3 minutes, four
+corners at a time on eight cores, and about 5 minutes at one corner alone. The last whole
+``bash .ci/run`` on a clean clone with an empty HOME, with the three configurations and the unit
+tests, took 11.4 minutes on eight cores and 62.6 CPU-minutes (``/usr/bin/time``), so about 35
+minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
+cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
 Bias kick at wake and sleep
 ---------------------------
@@ -392,16 +395,110 @@ pixel the same 41 fF. The wiring does not follow the MIM's corners, so the ratio
 First read of a frame
 ---------------------
 
-In the column the first read of each frame (read 0, 100 nA) sits 2.9 mV (tt) to 6.7 mV (ss_cold)
-under the line through the other fifteen, which sets most of the nonlinearity (0.67% at ss_cold,
-limit 1%). The read's INT swing is short by about the same amount, so the pixel integrates less
-charge, and the readout is not the cause. A run with the quad's inner nodes saved (column bench
-at ss_cold, extracted quads) shows NREF, the bias that every load mirrors, falling by about
-1.5 mV when CW rises in clock 1, 0.3 us before read 0 is transferred, and recovering over about a
-microsecond. A step of the loads' bias moves every DET together, and a pixel whose window ends
-before the step has died away keeps the change on its detector's 1 pF. The path from the
-master's and slave's wake into NREF was not found, and the case is left as it is with the rows
-met.
+In the landed column the first two reads of each frame sat under the line through the others,
+read 0 by 2.9 mV (tt) to 6.7 mV (ss_cold), while read 0's INT swing was short by only 0.66 mV at
+tt, so most of it came from the readout. Three causes were found and removed, one attempt each,
+and the figure first_read_mv (the larger residual of reads 0 and 1 from the line through reads 2
+to 15, bus against current) was held by a project row at 2 mV. Every figure below is from
+``signoff sim signoff/column.toml column``, extracted quads.
+
+1. The slave's reset switch opened on the edge that selected read 0, which left about 2 mV of its
+   charge in that read only (master_wake, with two stand-in pixels). CS and SEL now start in
+   clock 2 on hold 1, which still holds read 15 of the previous frame, so read 0 reaches the bus
+   by a swap of holds with CS already closed, as every other read does. With the master's sleep
+   mended (see Master wake) and CW a clock earlier, first_read_mv read 6.52 mV at tt: read 0 4.8
+   and read 1 6.5 mV under the line.
+2. COL's drop in the quad ran 0.5 um beside the reset rows of pixels 1 and 3 (2.1 fF each in the
+   extraction), and the reset releases of reads 10 and 11, both pixels 3, fall on the transfers of
+   reads 0 and 1, so each put about 4 fC on Ca. Once master_wake loaded COL with those rows it
+   showed the shortfall too (5.2 mV at tt). The band of drops in layout/quad.tcl now has VDD next
+   to the row lines and COL two places down. COL's coupling to every row line fell under 0.3 fF,
+   its largest is now 13.4 fF to VRST, and DRC and LVS of the quad pass. first_read_mv read
+   2.31 mV at tt.
+3. The master now sleeps and wakes in reset with COL held at VCOL (see Master wake). first_read_mv
+   read 2.09 mV at tt, 5.20 mV at ss_cold, 5.22 mV at ss_hot and 5.04 mV at ff_hot, and the row
+   stays on the pending list with that figure.
+
+In that last run the INT swings of reads 0 and 1 sit within 0.7 mV of the line (2.1 mV for read 1
+at ff_hot), and the master's outputs for reads 0 and 1 are about 2 mV further from VCOL than the
+line through the later reads predicts (ss_cold, with MOUT, COL, NB and the slave's nodes saved).
+The slave adds the same offset to every read of one hold. At ss_cold the bus residuals of reads 2
+to 15 also bow by about 3 mV over the range, which a line through reads 2 to 15 carries out to
+reads 0 and 1 at 100 and 300 nA. Nonlinearity over all sixteen reads is 0.16% (tt) to 0.42%
+(ff_hot), against 0.39 to 0.67% before. The master_wake bench, whose stand-in pixels are set by
+switches, reads reads 0 and 1 within 0.8 mV of the later reads at every corner, so what remains
+comes from the quads.
+
+Master wake
+-----------
+
+While CW was low the master's output gate G2 floated on its class-AB capacitor, and X was pulled
+to VDD. At the second CW rise of the landed column (tt) G2 sat at 1.14 V, so the output NMOS
+conducted at once, MOUT fell from 1.13 to 0.59 V and COL from 1.10 to 0.68 V within 4 ns, and at
+the first it sat near 0 V and COL stayed 0.27 V high until the first reset. The bench master_wake
+now holds the master as the frame does: the sequencer cosimulated in Icarus drives CW, MRST,
+TRACK, SEL and CS through line drivers, the slave and the bias block share NB with it, the master
+sleeps 4.2 us, two stand-in pixels transfer on the TRACK lines, and COL carries 40 fF of wire and
+each quad's extracted neighbours (13.4 fF to VRST, 2.6 fF to TGATE, the rest to quiet nets). Its
+figure col_wake_mv is COL's largest excursion from VCOL in the 200 ns after CW rises. On the
+landed master it read 313 mV at tt.
+
+- Switches in the supply paths of the first stage's loads (W=1) and of the output PMOS (W=8), and
+  the existing ones under the tail and the output NMOS, stop every current in sleep and leave X,
+  D and G2 where they were. col_wake_mv fell to 14.6 mV at tt but read 54.7 mV at ff_hot, where
+  the leakage of the standard-Vt PMOS switches drifted X and OUT over the 4.2 us.
+- High-Vt PMOS switches brought ff_hot to 34.6 mV. What remained was a 5 ns spike when the tail
+  switch closed: the pair's common source had floated up to 0.68 V in sleep, and its fall, with
+  NS and the output PMOS's source stepping back to their rails, dipped X by 40 mV and G2 by 20 mV,
+  so the output sourced for a few nanoseconds.
+- Slowing the tail's turn-on (an RC on its switch's gate, 1 Mohm and 30 fF in a copy of the
+  netlist) read 237 mV, because the output stage ran without its first stage. A slower CW edge at
+  the master (300 kohm) read 23.9 mV, a later enable of the output stage alone 25.8 mV, a
+  longer tail switch 41 to 53 mV, and the output switches on the drain side 30.4 mV. None of these
+  was kept.
+- The column showed what the bench had missed: in sleep COL floated, and the four releases of
+  pixel 1's reset row (2.1 fF each to COL before the layout change) lifted it 65 mV, which the
+  master took back when it woke. A switch now holds COL at VCOL.
+
+The fix kept is to let the master sleep and wake in reset. MRST is asserted whenever no pixel
+transfers (all of the frame but phase B of clocks 2 to 17), a transmission gate on MRST (W=1 each)
+holds COL at VCOL meanwhile, and the class-AB bias branch (QP and VQ, 300 nA) stays on so that G2's
+refresh level is ready at wake. The master then wakes into a reset loop whose input is pinned, and
+settles before COL is let go at the start of phase B of clock 2. col_wake_mv read 9.7 mV at tt,
+9.0 mV at ss_cold, 11.8 mV at ss_hot and 11.2 mV at ff_hot in the last whole run (schematic
+master, slave and bias). With
+COL held in phase A, the master's offset reaches Ca scaled by the ratio of the reset and hold
+switches, which moved master_step's reads by 0.2 to 1.7 mV, the same at every level. The bias
+branch costs about 0.28 uW a column (0.018 uW a pixel) and CW a clock earlier about 0.4 uW.
+
+The master's and slave's tail switches also kicked NB by about 15 mV when CW rose. NB now carries
+1.8 pF (an NMOS capacitor of 300 um2 in the bias block, three times the old one), which brought the
+kick to 7 mV. A capacitor from CW_B to NB that cancels it was tried (10 fF: 5.8 mV, 20 fF: 22.6 mV
+the other way) and not kept, because its balance depends on the tails' levels.
+
+Master phase margin with the column's COL load
+----------------------------------------------
+
+With COL loaded by the column's 165 fF instead of 60 fF, master_loop's phase A fell to 59.2
+degrees at tt and 58.6 at ff_hot (limit 60). A larger Miller capacitor (6.5 um square: 64.5 to
+66.4 degrees) slowed the master's settling in phase B by up to 20 ns and left 4.5 mV at the end of
+phase B at ss_hot. A 20 kohm poly resistor (res_high_po_0p35, L=20) in series with the Miller
+capacitor adds a zero and gives 65.7 degrees at ff_hot without slowing phase B.
+
+In phase B the bench sets the floating feedback's DC level through a resistor across Ca. With the
+hold switch on COL, tens of picoamperes of junction leakage at ss_hot put 0.55 V across the 10 Gohm
+that was used, and the loop's operating point was lost. The resistor is now 1 Gohm, whose pole
+(about 250 Hz) stays far below the loop's frequencies.
+
+slave_wake in the frame
+-----------------------
+
+slave_wake slept the slave 1.1 us and raised CW together with SEL and CS. It now sleeps 4.2 us
+as the frame does and raises CW two clocks before SEL0 and CS. wake_ns is the time from CW rising
+until the slave's output, in reset, stays within 1 mV of its level before CS, provided that the
+bus then reads the held level within 1 mV of the read before the sleep. The slave's own pedestal
+of 2.0 to 2.8 mV at 1.2 V is common to both reads, so the bus is compared with the earlier read
+and not with the held 1.2 V. wake_ns reads 60 to 104 ns and standby_na 8.8 to 10.9 nA.
 
 Model of the pixel's release and overflow
 -----------------------------------------
@@ -428,8 +525,8 @@ the sequencer bench took 52 s in Icarus against 13 s before the column model joi
 whose overflow current never reaches a millionth of its detector current is now a straight ramp,
 and the bench's own clock stops once its frames are read: 17 s.
 
-The model's bus is straight over 100 to 300 nA to 0.014% (``make records``), while the column on
-transistors bows by up to 0.67%. The model does not carry the first-read shortfall described
+The model's bus is straight over 100 to 300 nA to 0.015% (``make records``), while the column on
+transistors bows by up to 0.42%. The model does not carry the offset of the first reads described
 above, so its linearity is the ideal column's, and the model is compared with the transistors on
 INT alone.
 
