@@ -22,12 +22,21 @@ vpre pre_src 0 pwl(0 {vdd} 96n {vdd} 97n 0)
 vpreb preb_src 0 pwl(0 0 96n 0 97n {vdd})
 vtx tx_src 0 pwl(0 0 102n 0 103n {vdd})
 vtxb txb_src 0 pwl(0 {vdd} 102n {vdd} 103n 0)
+* the hold starts from the other read and joins MOUT for the whole clock, as TRACK does in the frame
+vpreh preh_src 0 pwl(0 {vdd} 2n {vdd} 3n 0)
+vprehb prehb_src 0 pwl(0 0 2n 0 3n {vdd})
+vtrk trk_src 0 pwl(0 0 4n 0 5n {vdd})
+vtrkb trkb_src 0 pwl(0 {vdd} 4n {vdd} 5n 0)
 rmrst mrst_src mrst 1k
 rmrstb mrstb_src mrstb 1k
 rpre pre_src pre 1k
 rpreb preb_src preb 1k
 rtx tx_src tx 1k
 rtxb txb_src txb 1k
+rpreh preh_src preh 1k
+rprehb prehb_src prehb 1k
+rtrk trk_src trk 1k
+rtrkb trkb_src trkb 1k
 von on_src 0 {vdd}
 ron on_src on 1k
 voff off_src 0 0
@@ -35,7 +44,7 @@ roff off_src off 1k
 
 * the master with a pixel that stands in for the drawn one (its transfer gate, Cint and 41 fF of
 * wiring on INT), precharged to vint, and a hold capacitor precharged to the opposite read
-.subckt transfer VDD VCOL NB MRST MRSTB PRE PREB TX TXB ON OFF MOUT INT vint=1 vold=1
+.subckt transfer VDD VCOL NB MRST MRSTB PRE PREB PREH PREHB TX TXB TRK TRKB ON OFF MOUT INT vint=1 vold=1
 xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
@@ -50,10 +59,10 @@ xtx_n COL TX INT 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 p
 xtx_p INT TXB COL VDD sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 vold old_src 0 {vold}
 rold old_src old_in 100
-xold_n top PRE old_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xold_p old_in PREB top VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrack_n top TX MOUT 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrack_p MOUT TXB top VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xold_n top PREH old_in 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xold_p old_in PREHB top VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrack_n top TRK MOUT 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrack_p MOUT TRKB top VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold bot top sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
 xbot_n bot ON VCOL 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbot_p VCOL OFF bot VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,11 +72,11 @@ xbot_p VCOL OFF bot VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0
 vmaster_top vdd_top 0 {vdd}
 vmaster_mid vdd_mid 0 {vdd}
 vmaster_dim vdd_dim 0 {vdd}
-xtop vdd_top vcol nb mrst mrstb pre preb tx txb on off mout_top int_top transfer vint={int_top}
+xtop vdd_top vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_top int_top transfer vint={int_top}
 + vold={2 * vcol - int_dim}
-xmid vdd_mid vcol nb mrst mrstb pre preb tx txb on off mout_mid int_mid transfer vint={int_mid}
+xmid vdd_mid vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_mid int_mid transfer vint={int_mid}
 + vold={2 * vcol - int_dim}
-xdim vdd_dim vcol nb mrst mrstb pre preb tx txb on off mout_dim int_dim transfer vint={int_dim}
+xdim vdd_dim vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_dim int_dim transfer vint={int_dim}
 + vold={2 * vcol - int_top}
 
 .control

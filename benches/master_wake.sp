@@ -32,13 +32,16 @@ crstn rst_n 0 20f
 vtreq test_req 0 0
 
 * sequencer, cosimulated in Icarus; the master's and slave's lines go through line drivers as in the
-* column, and the transfers of the even and odd reads ride on TRACK0 and TRACK1, which the frame
-* asserts exactly with each read's TX
+* column, and the two stand-in pixels transfer on the TX lines of the even and of the odd reads,
+* joined in the bench by a digital OR ahead of their line drivers
 aclock [clk rst_n test_req] [clk_d rst_n_d test_req_d] seq_in
 .model seq_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
 aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-aout [d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en] [seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o] seq_out
+aeven [d_tx0 d_tx2 d_tx4 d_tx6 d_tx8 d_tx10 d_tx12 d_tx14] d_tx_even tx_any
+aodd [d_tx1 d_tx3 d_tx5 d_tx7 d_tx9 d_tx11 d_tx13 d_tx15] d_tx_odd tx_any
+.model tx_any d_or (rise_delay=1e-12 fall_delay=1e-12)
+aout [d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_tx_even d_tx_odd] [seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o seq_tx_even_o seq_tx_odd_o] seq_out
 .model seq_out dac_bridge (out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)
 rseq_mrst seq_mrst_o seq_mrst 2k
 rseq_track0 seq_track0_o seq_track0 2k
@@ -48,6 +51,8 @@ rseq_sel1 seq_sel1_o seq_sel1 2k
 rseq_cs seq_cs_o seq_cs 2k
 rseq_cw seq_cw_o seq_cw 2k
 rseq_test_en seq_test_en_o seq_test_en 2k
+rseq_tx_even seq_tx_even_o seq_tx_even 2k
+rseq_tx_odd seq_tx_odd_o seq_tx_odd 2k
 xld_mrst vdd vss seq_mrst mrst mrst_b line_driver
 xld_track0 vdd vss seq_track0 track0 track_b0 line_driver
 xld_track1 vdd vss seq_track1 track1 track_b1 line_driver
@@ -56,9 +61,15 @@ xld_sel1 vdd vss seq_sel1 sel1 sel_b1 line_driver
 xld_cs vdd vss seq_cs cs cs_b line_driver
 xld_cw vdd vss seq_cw cw cw_b line_driver
 xld_test_en vdd vss seq_test_en test_en test_en_b line_driver
+xld_tx_even vdd vss seq_tx_even tx_even tx_b_even line_driver
+xld_tx_odd vdd vss seq_tx_odd tx_odd tx_b_odd line_driver
 * line wiring along the column
 cw_mrst mrst 0 30f
 cw_mrst_b mrst_b 0 30f
+cw_tx_even tx_even 0 30f
+cw_tx_b_even tx_b_even 0 30f
+cw_tx_odd tx_odd 0 30f
+cw_tx_b_odd tx_b_odd 0 30f
 cw_cw cw 0 30f
 cw_cw_b cw_b 0 30f
 
@@ -74,8 +85,8 @@ cwire INT 0 41f
 xtx_n COL TX INT 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtx_p INT TX_B COL vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 .ends
-xeven col track0 track_b0 mrst mrst_b standin vint={vint_even}
-xodd col track1 track_b1 mrst mrst_b standin vint={vint_odd}
+xeven col tx_even tx_b_even mrst mrst_b standin vint={vint_even}
+xodd col tx_odd tx_b_odd mrst mrst_b standin vint={vint_odd}
 
 * COL: 40 fF of wire to the master and, in each of the four quads, its extracted wiring: 13.4 fF to
 * VRST, 2.6 fF to TGATE and about 17 fF to quiet nets
@@ -93,7 +104,7 @@ cmout mout 0 10f
 
 .control
 set num_threads=1
-save v(col) v(vcol) v(mout) v(bus) v(cw) v(nb) v(clk) v(track0) v(track1)
+save v(col) v(vcol) v(mout) v(bus) v(cw) v(nb) v(clk) v(tx_even)
 tran 0.5n 16.3u 0 2n
 
 * the first wake follows the operating point, the second a frame's 4.4 us of sleep
@@ -118,7 +129,7 @@ let nb_kick_mv = 1e3 * nb_kick
 
 * bus of each read of the second frame, sampled 1 ns before the clock edge that ends its bus clock
 * (clock 3 + k); read 0's transfer closes in phase B of clock 2, a line driver's delay after the edge
-meas tran read0_tx when v(track0)=0.9 rise=1 from=$&wake2
+meas tran read0_tx when v(tx_even)=0.9 rise=1 from=$&wake2
 let clock2 = floor(read0_tx / 200n) * 200n
 let bus_k = vector(16)
 let even_sum = 0

@@ -41,6 +41,7 @@ module sequencer_case #(
     localparam int TX = 10;
     localparam int MRST_BIT = 9;
     localparam int TRACK = 7;
+    localparam int SEL = 5;
     localparam int CW_BIT = 3;
     localparam int TEST_EN_BIT = 2;
     localparam int VALID_BIT = 0;
@@ -75,7 +76,7 @@ module sequencer_case #(
             r[k] = ((h - release_h + 2 * FRAME) % (2 * FRAME)) >= 21;
         end
         for (int j = 0; j < 2; j++) begin
-            tr[j] = phase_b && c >= 2 && c <= 17 && (c - 2) % 2 == j;
+            tr[j] = c >= 2 && c <= 17 && (c - 2) % 2 == j;
             se[j] = c >= 2 && c <= 18 && (c + 1) % 2 == j;
         end
         return {r, t, !(phase_b && c >= 2 && c <= 17), tr, se, c >= 2 && c <= 18, c <= 18, test,
@@ -231,9 +232,12 @@ module sequencer_case #(
 
             for (int phase = 0; phase < 2; phase++) begin
                 outputs_t want;
-                if (samples[2 * i + phase][MRST_BIT] !== 1'b0
-                    && (samples[2 * i + phase][TX +: 16] !== '0 || samples[2 * i + phase][TRACK +: 2] !== '0))
-                    fail($sformatf("mrst high with tx or track in clock %0d phase %s", c, phase ? "B" : "A"));
+                if (samples[2 * i + phase][MRST_BIT] !== 1'b0 && samples[2 * i + phase][TX +: 16] !== '0)
+                    fail($sformatf("mrst high with tx in clock %0d phase %s", c, phase ? "B" : "A"));
+                for (int j = 0; j < 2; j++)
+                    if (samples[2 * i + phase][TRACK + j] !== 1'b0 && samples[2 * i + phase][SEL + j] !== 1'b0)
+                        fail($sformatf("track[%0d] and sel[%0d] high together in clock %0d phase %s", j, j, c,
+                                       phase ? "B" : "A"));
                 want = (i < anchor - FRAME + 20) ? reset_state() : expected(c, phase, test, valid_now);
                 if (samples[2 * i + phase] !== want) begin
                     failures++;

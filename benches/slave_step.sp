@@ -15,15 +15,15 @@ ibias vdd nb 100n
 rbias vdd nb 100meg
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* awake with the bus off until 400 ns, asleep for 22 clocks, awake again from clock 1 at 4800 ns
-vcw cw_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 4800n 0 4801n {vdd})
-vcwb cwb_src 0 pwl(0 0 400n 0 401n {vdd} 4800n {vdd} 4801n 0)
+* awake with the bus off until 400 ns, asleep for 21 clocks, awake again from clock 0 at 4600 ns
+vcw cw_src 0 pwl(0 {vdd} 400n {vdd} 401n 0 4600n 0 4601n {vdd})
+vcwb cwb_src 0 pwl(0 0 400n 0 401n {vdd} 4600n {vdd} 4601n 0)
 rcw cw_src cw 1k
 rcwb cwb_src cwb 1k
 
-* bus on from clock 3 to the end of clock 18
-vcs cs_src 0 pwl(0 0 5200n 0 5201n {vdd} 8400n {vdd} 8401n 0)
-vcsb csb_src 0 pwl(0 {vdd} 5200n {vdd} 5201n 0 8400n 0 8401n {vdd})
+* bus on from clock 2 to the end of clock 18
+vcs cs_src 0 pwl(0 0 5000n 0 5001n {vdd} 8400n {vdd} 8401n 0)
+vcsb csb_src 0 pwl(0 {vdd} 5000n {vdd} 5001n 0 8400n 0 8401n {vdd})
 rcs cs_src cs 1k
 rcsb csb_src csb 1k
 
@@ -38,17 +38,17 @@ vmout mout_src 0 pwl(0n {vcol} 5100n {vcol} 5101n {vlow} 5202n {vlow} 5203n {vco
 + 8100n {vcol} 8101n {vhigh} 8202n {vhigh} 8203n {vcol})
 rmout mout_src mout 100
 
-* read k tracks in phase B of clock 2 + k and is selected in clock 3 + k, k = 0 to 15
-* levels low high low low low high high high, twice
+* read k tracks through clock 2 + k and is selected in clock 3 + k, k = 0 to 15, and hold 1 is
+* selected in clock 2 as well; levels low high low low low high high high, twice
 * every switch closes 2 ns after its partner opens
-vtrack0 track0_src 0 pulse(0 {vdd} 5102n 1n 1n 97n 400n)
-vtrackb0 trackb0_src 0 pulse({vdd} 0 5102n 1n 1n 97n 400n)
-vtrack1 track1_src 0 pulse(0 {vdd} 5302n 1n 1n 97n 400n)
-vtrackb1 trackb1_src 0 pulse({vdd} 0 5302n 1n 1n 97n 400n)
+vtrack0 track0_src 0 pulse(0 {vdd} 5002n 1n 1n 197n 400n)
+vtrackb0 trackb0_src 0 pulse({vdd} 0 5002n 1n 1n 197n 400n)
+vtrack1 track1_src 0 pulse(0 {vdd} 5202n 1n 1n 197n 400n)
+vtrackb1 trackb1_src 0 pulse({vdd} 0 5202n 1n 1n 197n 400n)
 vsel0 sel0_src 0 pulse(0 {vdd} 5202n 1n 1n 197n 400n)
 vselb0 selb0_src 0 pulse({vdd} 0 5202n 1n 1n 197n 400n)
-vsel1 sel1_src 0 pulse(0 {vdd} 5402n 1n 1n 197n 400n)
-vselb1 selb1_src 0 pulse({vdd} 0 5402n 1n 1n 197n 400n)
+vsel1 sel1_src 0 pulse(0 {vdd} 5002n 1n 1n 197n 400n)
+vselb1 selb1_src 0 pulse({vdd} 0 5002n 1n 1n 197n 400n)
 rtrack0 track0_src track0 1k
 rtrackb0 trackb0_src trackb0 1k
 rtrack1 track1_src track1 1k

@@ -133,8 +133,8 @@ module column_model #(
 
     // master: in reset except in phase B of clocks 2 to 17; as TX opens, the charge of Cint at VCOL
     // and what the detector drew while TX was closed. But for the release level, that is the pedestal
-    // VCOL + GAIN_MASTER (VCOL - VRST) plus the swing scaled by Tw / Tint. TRACK, opening with TX,
-    // keeps it on the slave's hold capacitor.
+    // VCOL + GAIN_MASTER (VCOL - VRST) plus the swing scaled by Tw / Tint. TRACK, closed for the
+    // whole clock and opening with TX, keeps it on the slave's hold capacitor.
     function automatic real window_end(input int k, input real now);
         return int_end[k] - i_window[k] * (now - closed[k]) / CINT;
     endfunction

@@ -83,7 +83,10 @@ module sequencer #(
         end
     endfunction
 
-    function automatic logic [1:0] track_b(input logic [5:0] c);
+    // track is asserted for the whole clock of its read, joining the hold to MOUT while the master
+    // resets in phase A. A hold that still carried the read before last set reads 0 and 1 several
+    // mV off.
+    function automatic logic [1:0] track_whole(input logic [5:0] c);
         return in_range(c, 2, 17) ? (c[0] ? 2'b10 : 2'b01) : 2'b00;
     endfunction
 
@@ -104,8 +107,8 @@ module sequencer #(
 
     // mrst is released only while a read transfers, so the master sleeps and wakes in reset with
     // COL held at VCOL and has settled from its sleep by the first transfer
-    assign want_a = {rst_a(count_next), 16'b0, 1'b1, 2'b00};
-    assign want_b = {rst_b(count), tx_b(count), !in_range(count, 2, 17), track_b(count)};
+    assign want_a = {rst_a(count_next), 16'b0, 1'b1, track_whole(count_next)};
+    assign want_b = {rst_b(count), tx_b(count), !in_range(count, 2, 17), track_whole(count)};
 
     // each flop reads the other one, which is steady at its own edge
     always_ff @(posedge clk or negedge reset_n) begin

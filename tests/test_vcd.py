@@ -96,7 +96,8 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     start = [time for time, value in dump.signal("dut.count").changes if value == "000000"][1]
 
     # CW over clocks 0 to 18, CS and SEL over clocks 2 to 18 with SEL[1] in clock 2, TX of read 0 in phase B
-    # of clock 2, RST of read 0 released in phase B of clock 32, MRST released in phase B of clocks 2 to 17
+    # of clock 2, RST of read 0 released in phase B of clock 32, MRST released in phase B of clocks 2 to 17,
+    # TRACK[0] over the whole of each even clock 2 to 16 and TRACK[1] over each odd clock 3 to 17
     last = start + 40 * period - 1
     cw = dump.signal("sequencer_dump.cw").steps(start, last)
     assert cw == [(start, "1"), (start + 19 * period, "0")]
@@ -111,3 +112,6 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     mrst = dump.signal("sequencer_dump.mrst").steps(start, last)
     released = [[(start + (2 * c + 1) * period // 2, "0"), (start + (c + 1) * period, "1")] for c in range(2, 18)]
     assert mrst == [(start, "1")] + [step for pair in released for step in pair]
+    track = dump.signal("sequencer_dump.track").steps(start, last)
+    held = [(start + c * period, "10" if c % 2 else "01") for c in range(2, 18)]
+    assert track == [(start, "00")] + held + [(start + 18 * period, "00")]
