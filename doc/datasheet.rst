@@ -111,7 +111,7 @@ clock 20 with every pixel in reset, so the first frame is whole.
    * - TX of read k
      - phase B of clock 2 + k
    * - TRACK[k mod 2]
-     - phase B of clock 2 + k
+     - clock 2 + k
    * - SEL[k mod 2]
      - clock 3 + k, and SEL[1] in clock 2
    * - CS (bus driven)
@@ -132,7 +132,9 @@ TEST_EN follows at clock 20, and the next frame is void.
 
 In clock 2 the slave drives the bus with hold 1, which still holds read 15 of the previous frame,
 so that read 0 reaches the bus by a swap of holds with CS already closed, as every later read does.
-The bus is valid only in clocks 3 to 18.
+The bus is valid only in clocks 3 to 18. Each hold joins MOUT for the whole clock of its read, so
+it is reset with the master in phase A and every transfer starts from the same hold charge, not
+from the read that the hold carried two clocks before.
 
 Each pixel integrates for exactly 10 clocks (2 us). The bus holds
 
@@ -188,7 +190,7 @@ transmission gate on MRST then holds COL at VCOL, so the row lines that cross CO
 cannot move it while the master sleeps. While CW is low, switches in the supply paths of the first
 stage and of both output devices stop their currents and leave X and G2 near their working levels,
 and the class-AB bias branch stays on (300 nA). CW rises in clock 0, so the master settles in
-reset for two clocks before the first transfer. COL stays within 9.1 to 11.5 mV of VCOL in the
+reset for two clocks before the first transfer. COL stays within 8.9 to 11.0 mV of VCOL in the
 clock after CW rises (master_wake, schematic master, slave and bias).
 
 The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
@@ -260,9 +262,9 @@ Performance
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
      - schematic
-     - 69.9
-     - 77.0
-     - 81.4
+     - 69.8
+     - 77.1
+     - 81.3
      - 65.7
    * - Slave phase margin (degrees)
      - >= 60
@@ -274,24 +276,24 @@ Performance
    * - Slave settling, 1 V to 1 mV (ns)
      - <= 200
      - schematic
-     - 109.5
-     - 130.3
-     - 127.1
-     - 113.9
+     - 114.5
+     - 132.5
+     - 129.9
+     - 117.9
    * - Column read error (% of 1 V)
      - <= 5
      - extracted quads
-     - 0.72
-     - 1.53
-     - 0.51
-     - 2.02
+     - 0.32
+     - 1.57
+     - 0.53
+     - 1.26
    * - Column nonlinearity (% of 1 V)
      - <= 1
      - extracted quads
-     - 0.16
-     - 0.37
-     - 0.38
-     - 0.42
+     - 0.05
+     - 0.20
+     - 0.17
+     - 0.34
    * - Power per pixel (uW)
      - <= 1 at tt
      - extracted quads
@@ -316,24 +318,24 @@ Performance
    * - COL's excursion from VCOL in the clock after CW rises (mV, project row)
      - <= 20
      - schematic master, slave, bias
-     - 9.7
-     - 9.0
-     - 11.8
-     - 11.2
+     - 9.3
+     - 8.9
+     - 11.0
+     - 10.7
    * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
      - <= 2
      - extracted quads
-     - 2.09
-     - 5.20
-     - 5.22
-     - 5.04
+     - 0.66
+     - 2.74
+     - 2.25
+     - 3.90
    * - Master's middle read against the line through its ends (mV, project row)
      - <= 2
      - schematic
-     - 0.22
-     - 0.13
-     - 0.10
-     - 0.65
+     - 0.14
+     - 0.56
+     - 0.36
+     - 0.19
    * - Model against transistors, INT at the end of the window (% of 1 V)
      - <= 1
      - model against the extracted quad
@@ -350,15 +352,15 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 9.6 to 10.3 minutes of analysis a corner in the last whole run, four corners
+The column bench took 6.4 to 7.4 minutes of analysis a corner in the last whole run, four corners
 at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
 other corners were not run with mismatch.
 
-Reads 0 and 1 of a frame still leave the master about 2 mV further from VCOL than the line through
-the other reads, while their INT swings sit on it, so the project row first_read (at most 2 mV)
-is not met and stands on the pending list with the figures above. Over all sixteen reads the
-nonlinearity is 0.42% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
-holds, reads 0.81% read error, 0.20% nonlinearity and 1.84 mV on reads 0 and 1
+Reads 0 and 1 of a frame still sit off the line through the other reads at the slow and hot
+corners, by up to 3.90 mV at ff_hot, while their INT swings sit on it, so the project row
+first_read (at most 2 mV) is not met and stands on the pending list with the figures above. Over
+all sixteen reads the nonlinearity is 0.34% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
+holds, reads 0.95% read error, 0.18% nonlinearity and 1.62 mV on reads 0 and 1
 (``make column_crossing``, extracted quads).
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
@@ -407,9 +409,9 @@ design was held to.
    * - Master settling to 1 mV after TX closes (ns)
      - about 100 (phase B)
      - 90.3
-     - 119.5
-     - 107.1
-     - 79.5
+     - 125.1
+     - 106.1
+     - 81.5
    * - Line driver break-before-make (ns)
      - at least 1
      - 2.47
@@ -429,7 +431,7 @@ design was held to.
      - 347
      - 563
 
-At ss_cold the master is still 2.6 mV from its final level when phase B ends. The master's
+At ss_cold the master is still 3.5 mV from its final level when phase B ends. The master's
 benches load COL with 165 fF, as the column does.
 
 Efficiency against current
@@ -496,8 +498,8 @@ Power
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
 comes from a copy of the column bench at tt in which each group of blocks draws from its own
-0 V source off VDD (``make power``, extracted quads); its total, 0.950 uW a pixel, is the column
-bench's to 0.04%.
+0 V source off VDD (``make power``, extracted quads); its total, 0.951 uW a pixel, is the column
+bench's to 0.02%.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +509,9 @@ bench's to 0.04%.
    * - Four quads
      - 3.51
    * - Master
-     - 4.98
+     - 4.97
    * - Slave
-     - 3.10
+     - 3.11
    * - Bias block
      - 0.83
    * - 42 line drivers
@@ -517,9 +519,9 @@ bench's to 0.04%.
    * - VRST, less the sixteen detector currents (3.2 uA)
      - 0.04
    * - VREF, VCOL, IBIAS, ITEST
-     - 0.45
+     - 0.47
    * - Total
-     - 15.21 (0.950 a pixel)
+     - 15.22 (0.951 a pixel)
 
 VRST supplies the detector current for the 29.5 clocks a frame that a pixel rests in reset, and
 recharges each Cint from VCOL to VRST after its transfer. While a pixel integrates, its detector
@@ -536,16 +538,16 @@ column configuration).
 
    * - Sequencer, routed
      - Value
-   * - Cells (flip-flops)
-     - 882 (89), 6165 um2 of standard cells at 30% core utilisation
+   * - Design area after routing
+     - 6126 um2 at 37% utilisation (574 cells and 69 flip-flops after synthesis)
    * - Worst setup slack, 5 MHz
-     - 8.54 ns
+     - 8.53 ns
    * - Worst hold slack
-     - 0.081 ns
+     - 0.130 ns
    * - Routing violations (DRC and antenna)
      - 0
    * - Power at 5 MHz, fast corner
-     - 40.7 uW (31.5 uW at the slow corner)
+     - 41.1 uW (31.7 uW at the slow corner)
 
 The power is the flow's own report at OpenSTA's default activity, 0.1 transitions a clock on the
 inputs, which makes it an estimate. Flip-flops and the clock tree take about 99% of it.
@@ -587,14 +589,14 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 281
      - 281
    * - Master reset, phase A
-     - 695
-     - 575
-     - 907
-     - 1117
+     - 657
+     - 529
+     - 866
+     - 1097
    * - Master and hold capacitor, phase B
-     - 3091
+     - 3132
      - 2654
-     - 2510
+     - 3117
      - 3276
    * - Slave on the bus
      - 1080
@@ -602,17 +604,18 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 1304
      - 1022
    * - Total, root sum of squares
-     - 3886
-     - 3516
-     - 3629
-     - 4165
+     - 3912
+     - 3509
+     - 4064
+     - 4160
 
-The master in phase B holds 767 uV rms at tt and dominates, followed by the shared amplifier, of
+The master in phase B holds 777 uV rms at tt and dominates, followed by the shared amplifier, of
 whose noise 93% lies below 1 MHz, inside the injection loop's band. The master's held noise is its
-amplifier's noise over the loop bandwidth (19.0 MHz at tt), which the Miller capacitor sets, and
+amplifier's noise over the loop bandwidth (19.4 MHz at tt), which the Miller capacitor sets, and
 not the kT/C of its 0.35 pF hold capacitor, about 110 uV: with the Miller capacitor's area doubled,
-noise_master read 650 uV at 9.8 MHz (tt, a run outside CI). The master's reset noise includes the
-switch that holds COL at VCOL in phase A. At a conversion gain of about 0.25 uV per electron, 4200
+noise_master read 650 uV at 9.8 MHz (tt, a run outside CI before the hold joined MOUT in phase A,
+which left phase B unchanged). The master's reset noise includes the switch that holds COL at VCOL
+in phase A, with the hold on MOUT. At a conversion gain of about 0.25 uV per electron, 4200
 electrons are about 1 mV rms on the bus.
 
 Model
@@ -689,15 +692,15 @@ from ``make records``, which runs model_match at the four corners.
      - 0.4167
      - 0.3992
    * - GAIN_MASTER
-     - 1.0010
-     - 0.9943
-     - 0.9940
-     - 1.0069
+     - 1.0012
+     - 0.9934
+     - 0.9951
+     - 1.0081
    * - OFFSET_MASTER (mV)
-     - 3.05
-     - -0.29
-     - 4.47
-     - 12.15
+     - 3.00
+     - -0.03
+     - 4.24
+     - 11.94
    * - MASTER_MAX (V)
      - 1.782
      - 1.605
@@ -710,8 +713,8 @@ from ``make records``, which runs model_match at the four corners.
      - 0.9995
    * - OFFSET_SLAVE (mV)
      - 1.42
-     - 0.70
-     - 0.19
+     - 0.72
+     - 0.21
      - 1.44
    * - BUS_MAX (V)
      - 1.762
@@ -719,10 +722,10 @@ from ``make records``, which runs model_match at the four corners.
      - 1.579
      - 1.925
    * - TAU_SLAVE (ns)
-     - 15.9
-     - 18.9
-     - 18.4
-     - 16.5
+     - 16.6
+     - 19.2
+     - 18.8
+     - 17.1
    * - INT at 300 nA, model / extracted quad (V)
      - 0.6659 / 0.6656
      - 0.7639 / 0.7634
@@ -754,14 +757,14 @@ settled frames of its mode.
      - ff_hot
    * - Slope of the bus (mV/nA)
      - 3.276
-     - 2.907
-     - 2.905
-     - 3.702
+     - 2.904
+     - 2.908
+     - 3.706
    * - Bus, dark (V)
      - 0.262
-     - 0.264
-     - 0.269
-     - 0.267
+     - 0.265
+     - 0.268
+     - 0.266
    * - Nonlinearity over 100 to 300 nA (% of 1 V)
      - 0.000
      - 0.000
@@ -775,13 +778,13 @@ settled frames of its mode.
    * - Highest bus, at 450 nA (V)
      - 1.585
      - 1.545
-     - 1.534
+     - 1.535
      - 1.606
    * - Void frame after TEST_EN rises, worst read off its settled level (mV)
      - 58.8
-     - 52.3
      - 52.2
-     - 66.4
+     - 52.3
+     - 66.5
    * - First valid frame after it (mV)
      - 0.2
      - 0.2
@@ -792,7 +795,7 @@ The model's bus is straighter than the column's on transistors, because it does 
 first reads' offset (see Performance). Over range, the bus leaves the line where INT reaches
 the overflow device's knee, at 340 nA at ff_hot with its low MIM. In the model the void frames
 after RST_N and after TEST_EN falls read as settled, and only the frame after TEST_EN rises reads
-wrong, by up to 66.4 mV at ff_hot; VALID marks all three void.
+wrong, by up to 66.5 mV at ff_hot; VALID marks all three void.
 
 Start-up
 --------

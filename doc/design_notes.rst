@@ -123,10 +123,10 @@ at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
-minutes of analysis a corner. With the master sleeping in reset it takes 9.6 to 10.3 minutes, four
+minutes of analysis a corner. With the master sleeping in reset it takes 6.4 to 7.4 minutes, four
 corners at a time on eight cores, and about 5 minutes at one corner alone. The last whole
 ``bash .ci/run`` on a clean clone with an empty HOME, with the three configurations and the unit
-tests, took 11.4 minutes on eight cores and 62.6 CPU-minutes (``/usr/bin/time``), so about 35
+tests, took 8.7 minutes on eight cores and 53.6 CPU-minutes (``/usr/bin/time``), so about 30
 minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
 cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
@@ -397,7 +397,7 @@ First read of a frame
 
 In the landed column the first two reads of each frame sat under the line through the others,
 read 0 by 2.9 mV (tt) to 6.7 mV (ss_cold), while read 0's INT swing was short by only 0.66 mV at
-tt, so most of it came from the readout. Three causes were found and removed, one attempt each,
+tt, so most of it came from the readout. Four causes were found and removed, one attempt each,
 and the figure first_read_mv (the larger residual of reads 0 and 1 from the line through reads 2
 to 15, bus against current) was held by a project row at 2 mV. Every figure below is from
 ``signoff sim signoff/column.toml column``, extracted quads.
@@ -416,18 +416,25 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
    its largest is now 13.4 fF to VRST, and DRC and LVS of the quad pass. first_read_mv read
    2.31 mV at tt.
 3. The master now sleeps and wakes in reset with COL held at VCOL (see Master wake). first_read_mv
-   read 2.09 mV at tt, 5.20 mV at ss_cold, 5.22 mV at ss_hot and 5.04 mV at ff_hot, and the row
-   stays on the pending list with that figure.
+   read 2.09 mV at tt, 5.20 mV at ss_cold, 5.22 mV at ss_hot and 5.04 mV at ff_hot.
+4. In that run the INT swings of reads 0 and 1 sat within 0.7 mV of the line, but the master's
+   outputs for reads 0 and 1 were about 2 mV further from VCOL than the line through the later
+   reads predicts (ss_cold, with MOUT, COL, NB and the slave's nodes saved). In the first 10 ns of
+   each transfer the hold's top plate, joined to MOUT by TRACK, pulled MOUT toward the read that the
+   hold last carried, two reads earlier, and the master's settling left part of that step at the
+   end of phase B. For reads 0 and 1 the holds last carried reads 14 and 15 of the previous frame,
+   far from their own levels, while every later read follows a read 26.7 nA away. The
+   master_wake bench had missed it, because its stand-in pixels repeat two fixed levels. TRACK now
+   holds its hold on MOUT for the whole clock of its read, so the hold is reset with the master in
+   phase A. first_read_mv read 0.66 mV at tt, 2.74 mV at ss_cold, 2.25 mV at ss_hot and 3.90 mV at
+   ff_hot in the last whole run, and the row stays on the pending list with that figure.
 
-In that last run the INT swings of reads 0 and 1 sit within 0.7 mV of the line (2.1 mV for read 1
-at ff_hot), and the master's outputs for reads 0 and 1 are about 2 mV further from VCOL than the
-line through the later reads predicts (ss_cold, with MOUT, COL, NB and the slave's nodes saved).
-The slave adds the same offset to every read of one hold. At ss_cold the bus residuals of reads 2
-to 15 also bow by about 3 mV over the range, which a line through reads 2 to 15 carries out to
-reads 0 and 1 at 100 and 300 nA. Nonlinearity over all sixteen reads is 0.16% (tt) to 0.42%
-(ff_hot), against 0.39 to 0.67% before. The master_wake bench, whose stand-in pixels are set by
-switches, reads reads 0 and 1 within 0.8 mV of the later reads at every corner, so what remains
-comes from the quads.
+What remains is the same memory, moved into phase A, where the master, holding COL against the
+switch to VCOL, does not take up the whole step of a hold at the slow and hot corners (MOUT ends
+phase A 4 mV off VCOL at ss_hot in master_wake), and a drift of about 3 mV over the frame at
+ff_hot while NB settles after the wake. With NB's old 0.6 pF the column at ff_hot read 3.35 mV and
+with three times NB's bias current 5.55 mV, so neither was kept. Nonlinearity over all sixteen
+reads is 0.05% (tt) to 0.34% (ff_hot), against 0.39 to 0.67% before.
 
 Master wake
 -----------
@@ -438,10 +445,10 @@ conducted at once, MOUT fell from 1.13 to 0.59 V and COL from 1.10 to 0.68 V wit
 the first it sat near 0 V and COL stayed 0.27 V high until the first reset. The bench master_wake
 now holds the master as the frame does: the sequencer cosimulated in Icarus drives CW, MRST,
 TRACK, SEL and CS through line drivers, the slave and the bias block share NB with it, the master
-sleeps 4.2 us, two stand-in pixels transfer on the TRACK lines, and COL carries 40 fF of wire and
-each quad's extracted neighbours (13.4 fF to VRST, 2.6 fF to TGATE, the rest to quiet nets). Its
-figure col_wake_mv is COL's largest excursion from VCOL in the 200 ns after CW rises. On the
-landed master it read 313 mV at tt.
+sleeps 4.2 us, two stand-in pixels transfer on the TX lines of the even and of the odd reads, and
+COL carries 40 fF of wire and each quad's extracted neighbours (13.4 fF to VRST, 2.6 fF to TGATE,
+the rest to quiet nets). Its figure col_wake_mv is COL's largest excursion from VCOL in the 200 ns
+after CW rises. On the landed master it read 313 mV at tt.
 
 - Switches in the supply paths of the first stage's loads (W=1) and of the output PMOS (W=8), and
   the existing ones under the tail and the output NMOS, stop every current in sleep and leave X,
@@ -464,12 +471,18 @@ The fix kept is to let the master sleep and wake in reset. MRST is asserted when
 transfers (all of the frame but phase B of clocks 2 to 17), a transmission gate on MRST (W=1 each)
 holds COL at VCOL meanwhile, and the class-AB bias branch (QP and VQ, 300 nA) stays on so that G2's
 refresh level is ready at wake. The master then wakes into a reset loop whose input is pinned, and
-settles before COL is let go at the start of phase B of clock 2. col_wake_mv read 9.7 mV at tt,
-9.0 mV at ss_cold, 11.8 mV at ss_hot and 11.2 mV at ff_hot in the last whole run (schematic
-master, slave and bias). With
-COL held in phase A, the master's offset reaches Ca scaled by the ratio of the reset and hold
-switches, which moved master_step's reads by 0.2 to 1.7 mV, the same at every level. The bias
-branch costs about 0.28 uW a column (0.018 uW a pixel) and CW a clock earlier about 0.4 uW.
+settles before COL is let go at the start of phase B of clock 2. col_wake_mv read 9.3 mV at tt,
+8.9 mV at ss_cold, 11.0 mV at ss_hot and 10.7 mV at ff_hot in the last whole run (schematic
+master, slave and bias). With COL held in phase A, the master's offset reaches Ca scaled by the
+ratio of the reset and hold switches, which moved master_step's reads by 0.2 to 1.7 mV, the same
+at every level.
+
+The power per pixel at tt rose from 0.838 to 0.951 uW (``make power``, extracted quads, on the
+landed column and on this one): the master from 3.44 to 4.97 uW and the slave from 2.94 to
+3.11 uW a column. A clock more of CW accounts for about 0.19 uW of the master's and 0.16 uW of the
+slave's, and the bias branch in sleep for about 0.28 uW (0.30 uA asleep in master_wake). The
+master's current while awake is 5.55 uA in master_wake against 5.72 uA for the landed master, so
+the rest of its rise, about 1 uW, is not explained by these runs.
 
 The master's and slave's tail switches also kicked NB by about 15 mV when CW rose. NB now carries
 1.8 pF (an NMOS capacitor of 300 um2 in the bias block, three times the old one), which brought the
@@ -549,3 +562,10 @@ became a 32-bit modulo in each of its 48 uses, because subtracting the integer k
 dividend. It is now a 7-bit sum less one or two frames, and the flow takes 5.6 minutes with the
 same figures within 0.03 ns of slack (``make flow``: setup 8.54 ns, hold 0.081 ns, no routing
 violation). The sequencer bench passed before and after the change.
+
+The column at a crossing
+------------------------
+
+The whole column was run once at ff, 1.62 V, 70 C with high resistors and capacitors, a crossing
+that no CI corner holds (``make column_crossing``, extracted quads). It read 0.95% read error,
+0.18% nonlinearity, 1.62 mV on reads 0 and 1 and 0.957 uW a pixel, all within the rows.

@@ -212,15 +212,18 @@ that follows it. Rows marked open are carried by that later work, which names th
    * - R19
      - The first read's shortfall was in the readout: read 0's bus sat 3.8 mV (tt) to 8.6 mV
        (ss_cold) under the line through the other reads while its INT swing was 0.66 mV under.
-     - See the row
-     - Two causes were found and removed. COL's drop in the quad ran beside the reset rows of
+     - Pending
+     - Three causes were found and removed. COL's drop in the quad ran beside the reset rows of
        pixels 1 and 3 (2.1 fF each), and the releases of reads 10 and 11 fall on the transfers
        of reads 0 and 1; the VDD drop now lies between them. The slave's reset switch opened
        on the edge that selected read 0; CS and SEL now start in clock 2 on the other hold, so
-       read 0 reaches the bus by a swap of holds like every other read. NB carries 1.8 pF, which
+       read 0 reaches the bus by a swap of holds like every other read. Each hold now joins MOUT
+       for the whole clock of its read, so no transfer starts from the read that its hold carried
+       before (for reads 0 and 1, reads 14 and 15 of the previous frame). NB carries 1.8 pF, which
        halves the tail switches' kick at wake.
      - Row first_read (reads 0 and 1 against the line through reads 2 to 15, at most 2 mV) on
-       the column bench at every corner.
+       the column bench at every corner: 0.66 mV at tt and up to 3.90 mV at ff_hot after four
+       attempts, so the row stands on the pending list (design notes, First read of a frame).
    * - R20
      - master_step, master_loop and noise_master loaded COL with 60 fF, the schematics and the
        lines between blocks carried no wire load, and slave_wake slept 1.1 us and raised CW
