@@ -3,6 +3,8 @@ master and slave waking after the frame's sleep, COL loaded as in the column
 .param vcol=0.93
 * pixel levels before transfer: read 0 and the even reads at 100 nA, read 1 and the odd ones at 300 nA
 .param vint_even=1.27 vint_odd=0.6
+.csparam vint_even={vint_even}
+.csparam vint_odd={vint_odd}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -107,7 +109,7 @@ set num_threads=1
 save v(col) v(vcol) v(mout) v(bus) v(cw) v(nb) v(clk) v(tx_even)
 tran 0.5n 16.3u 0 2n
 
-* the first wake follows the operating point, the second a frame's 4.4 us of sleep
+* the first wake follows the operating point, the second the frame's 4.2 us of sleep
 meas tran wake1 when v(cw)=0.9 rise=1
 meas tran wake2 when v(cw)=0.9 rise=2
 meas tran sleep1 when v(cw)=0.9 fall=1
@@ -117,7 +119,7 @@ let excursion = abs(v(col) - v(vcol))
 meas tran first_wake max excursion from=$&wake1 to=$&wake1_end
 meas tran col_wake max excursion from=$&wake2 to=$&wake2_end
 let col_first_wake_mv = 1e3 * first_wake
-let col_wake_mv = 1e3 * col_wake
+let col_wake = 1e3 * col_wake
 let asleep_us = 1e6 * (wake2 - sleep1)
 
 * NB against its level just before the wake, over the clock after it
@@ -156,6 +158,13 @@ let wake_read_mv = max(abs(read0_mv), abs(read1_mv))
 print bus_k
 print read0_mv read1_mv wake_read_mv
 print col_first_wake_mv nb_kick_mv asleep_us
+
+* COL is held while the master resets, so a dead master would leave it still: col_wake_mv is
+* printed as 1000 unless the second frame's reads span the stand-ins' levels within 10%
+let span = (odd_sum - even_sum) / 7
+let reading = abs(span / (vint_even - vint_odd) - 1) lt 0.1
+let col_wake_mv = reading * col_wake + (1 - reading) * 1000
+print span
 print col_wake_mv
 .endc
 .end

@@ -431,7 +431,7 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
 
 What remains is the same memory, moved into phase A, where the master, holding COL against the
 switch to VCOL, does not take up the whole step of a hold at the slow and hot corners (MOUT ends
-phase A 4 mV off VCOL at ss_hot in master_wake), and a drift of about 3 mV over the frame at
+phase A 4 mV off VCOL at ss_hot in a copy of master_wake with its nodes saved), and a drift of about 3 mV over the frame at
 ff_hot while NB settles after the wake. With NB's old 0.6 pF the column at ff_hot read 3.35 mV and
 with three times NB's bias current 5.55 mV, so neither was kept. Nonlinearity over all sixteen
 reads is 0.05% (tt) to 0.34% (ff_hot), against 0.39 to 0.67% before.
@@ -448,7 +448,9 @@ TRACK, SEL and CS through line drivers, the slave and the bias block share NB wi
 sleeps 4.2 us, two stand-in pixels transfer on the TX lines of the even and of the odd reads, and
 COL carries 40 fF of wire and each quad's extracted neighbours (13.4 fF to VRST, 2.6 fF to TGATE,
 the rest to quiet nets). Its figure col_wake_mv is COL's largest excursion from VCOL in the 200 ns
-after CW rises. On the landed master it read 313 mV at tt.
+after CW rises. Because COL is held while the master resets, the bench prints 1000 unless the
+second frame's reads span the stand-ins' levels within 10%, so a master that cannot drive its
+output fails the row. On the landed master it read 313 mV at tt.
 
 - Switches in the supply paths of the first stage's loads (W=1) and of the output PMOS (W=8), and
   the existing ones under the tail and the output NMOS, stop every current in sleep and leave X,
@@ -480,9 +482,10 @@ at every level.
 The power per pixel at tt rose from 0.838 to 0.951 uW (``make power``, extracted quads, on the
 landed column and on this one): the master from 3.44 to 4.97 uW and the slave from 2.94 to
 3.11 uW a column. A clock more of CW accounts for about 0.19 uW of the master's and 0.16 uW of the
-slave's, and the bias branch in sleep for about 0.28 uW (0.30 uA asleep in master_wake). The
-master's current while awake is 5.55 uA in master_wake against 5.72 uA for the landed master, so
-the rest of its rise, about 1 uW, is not explained by these runs.
+slave's, and the bias branch in sleep for about 0.28 uW (0.30 uA asleep, in a copy of
+master_wake with the master on its own supply). In that copy the master draws 5.55 uA while awake
+against 5.72 uA for the landed master, so the rest of its rise, about 1 uW, is not explained by
+these runs.
 
 The master's and slave's tail switches also kicked NB by about 15 mV when CW rose. NB now carries
 1.8 pF (an NMOS capacitor of 300 um2 in the bias block, three times the old one), which brought the
