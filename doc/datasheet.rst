@@ -352,7 +352,7 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 6.4 to 7.4 minutes of analysis a corner in the last whole run, four corners
+The column bench took 7.1 to 7.9 minutes of analysis a corner in the last whole run, four corners
 at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
 other corners were not run with mismatch.
 

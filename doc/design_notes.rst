@@ -123,10 +123,10 @@ at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
-minutes of analysis a corner. With the master sleeping in reset it takes 6.4 to 7.4 minutes, four
+minutes of analysis a corner. With the master sleeping in reset it takes 7.1 to 7.9 minutes, four
 corners at a time on eight cores, and about 5 minutes at one corner alone. The last whole
 ``bash .ci/run`` on a clean clone with an empty HOME, with the three configurations and the unit
-tests, took 8.7 minutes on eight cores and 53.6 CPU-minutes (``/usr/bin/time``), so about 30
+tests, took 9.3 minutes on eight cores and 57.4 CPU-minutes (``/usr/bin/time``), so about 32
 minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
 cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 

@@ -88,9 +88,9 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs, runs `make test` and prints its own
-CPU time. A whole CI run on a clean clone with an empty HOME took 8.7 minutes on eight cores and
-53.6 CPU-minutes (`/usr/bin/time`), of which the rows of column.toml took 7.5 minutes, the column
-bench 6.4 to 7.4 of them, and the planted faults 29 s. On two cores it would take about 30 minutes.
+CPU time. A whole CI run on a clean clone with an empty HOME took 9.3 minutes on eight cores and
+57.4 CPU-minutes (`/usr/bin/time`), of which the rows of column.toml took 8.1 minutes, the column
+bench 7.1 to 7.9 of them, and the planted faults 28 s. On two cores it would take about 32 minutes.
 Targets outside CI, each with its results in doc/design_notes.rst or doc/datasheet.rst:
 
 | Target | Runs |
