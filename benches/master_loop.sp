@@ -39,9 +39,10 @@ xb vdd 0 colb vcol moutb off on on off nb master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccolb colb 0 165f
-* sets the DC level of the floating feedback in phase B, far below the loop's frequencies; 1 Gohm,
-* because tens of pA of junction leakage on COL put 0.5 V across 10 Gohm at ss_hot
-rdcb colb moutb 1g
+* sets the DC level of the floating feedback in phase B, its pole (about 2.5 kHz) far below the
+* loop's frequencies; 100 Mohm, because the leakage of the switches on COL and MOUT put 0.5 V across
+* 10 Gohm and 1 Gohm at ss_hot
+rdcb colb moutb 100meg
 * G2 floats in phase B, so the operating point takes its refresh level through 1 Gohm
 rqb xb.g2 xb.vq 1g
 xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

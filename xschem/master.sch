@@ -145,12 +145,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.8 L=17.8 MF=1 model=ca
 C {lab_pin.sym} 0 870 0 0 {name=l91 lab=COL}
 C {lab_pin.sym} 0 930 0 0 {name=l92 lab=MOUT}
 T {the drawn pixel's INT: Cint, about 41 fF of wiring and 2 fF of junctions} -120 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l93 lab=COL}
 C {lab_pin.sym} 280 900 0 0 {name=l94 lab=MRST}
 C {lab_pin.sym} 320 930 0 0 {name=l95 lab=MOUT}
 C {lab_pin.sym} 320 900 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mrst_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {reset gate twice the COL hold's width, so the reset loop keeps most of its gain against it} 180 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mrst_p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l97 lab=MOUT}
 C {lab_pin.sym} 580 900 0 0 {name=l98 lab=MRST_B}
 C {lab_pin.sym} 620 930 0 0 {name=l99 lab=COL}
