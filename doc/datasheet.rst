@@ -190,7 +190,7 @@ transmission gate on MRST then holds COL at VCOL, so the row lines that cross CO
 cannot move it while the master sleeps. While CW is low, switches in the supply paths of the first
 stage and of both output devices stop their currents and leave X and G2 near their working levels,
 and the class-AB bias branch stays on (300 nA). CW rises in clock 0, so the master settles in
-reset for two clocks before the first transfer. COL stays within 8.9 to 11.0 mV of VCOL in the
+reset for two clocks before the first transfer. COL stays within 8.7 to 10.9 mV of VCOL in the
 clock after CW rises (master_wake, schematic master, slave and bias).
 
 The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
@@ -262,9 +262,9 @@ Performance
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
      - schematic
-     - 69.8
-     - 77.1
-     - 81.3
+     - 69.7
+     - 74.6
+     - 81.2
      - 65.7
    * - Slave phase margin (degrees)
      - >= 60
@@ -283,17 +283,17 @@ Performance
    * - Column read error (% of 1 V)
      - <= 5
      - extracted quads
-     - 0.32
-     - 1.57
+     - 0.39
+     - 1.53
      - 0.53
-     - 1.26
+     - 1.29
    * - Column nonlinearity (% of 1 V)
      - <= 1
      - extracted quads
-     - 0.05
+     - 0.07
      - 0.20
-     - 0.17
-     - 0.34
+     - 0.15
+     - 0.29
    * - Power per pixel (uW)
      - <= 1 at tt
      - extracted quads
@@ -319,23 +319,23 @@ Performance
      - <= 20
      - schematic master, slave, bias
      - 9.3
-     - 8.9
-     - 11.0
-     - 10.7
+     - 8.7
+     - 10.9
+     - 10.6
    * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
      - <= 2
      - extracted quads
-     - 0.66
-     - 2.74
-     - 2.25
-     - 3.90
+     - 0.90
+     - 2.76
+     - 1.88
+     - 2.40
    * - Master's middle read against the line through its ends (mV, project row)
      - <= 2
      - schematic
-     - 0.14
-     - 0.56
-     - 0.36
-     - 0.19
+     - 0.54
+     - 0.68
+     - 0.43
+     - 0.64
    * - Model against transistors, INT at the end of the window (% of 1 V)
      - <= 1
      - model against the extracted quad
@@ -352,15 +352,15 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 7.1 to 7.9 minutes of analysis a corner in the last whole run, four corners
+The column bench took 9.3 to 9.7 minutes of analysis a corner in the last whole run, four corners
 at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
 other corners were not run with mismatch.
 
 Reads 0 and 1 of a frame still sit off the line through the other reads at the slow and hot
-corners, by up to 3.90 mV at ff_hot, while their INT swings sit on it, so the project row
+corners, by up to 2.76 mV at ss_cold, while their INT swings sit on it, so the project row
 first_read (at most 2 mV) is not met and stands on the pending list with the figures above. Over
-all sixteen reads the nonlinearity is 0.34% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
-holds, reads 0.95% read error, 0.18% nonlinearity and 1.62 mV on reads 0 and 1
+all sixteen reads the nonlinearity is 0.29% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
+holds, reads 0.97% read error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1
 (``make column_crossing``, extracted quads).
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
@@ -410,7 +410,7 @@ design was held to.
      - about 100 (phase B)
      - 90.3
      - 125.1
-     - 106.1
+     - 106.3
      - 81.5
    * - Line driver break-before-make (ns)
      - at least 1
@@ -498,8 +498,8 @@ Power
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
 comes from a copy of the column bench at tt in which each group of blocks draws from its own
-0 V source off VDD (``make power``, extracted quads); its total, 0.951 uW a pixel, is the column
-bench's to 0.02%.
+0 V source off VDD (``make power``, extracted quads); its total, 0.952 uW a pixel, is the column
+bench's to 0.03%.
 
 .. list-table::
    :header-rows: 1
@@ -509,19 +509,19 @@ bench's to 0.02%.
    * - Four quads
      - 3.51
    * - Master
-     - 4.97
+     - 4.99
    * - Slave
-     - 3.11
+     - 3.10
    * - Bias block
      - 0.83
    * - 42 line drivers
-     - 2.29
+     - 2.30
    * - VRST, less the sixteen detector currents (3.2 uA)
      - 0.04
    * - VREF, VCOL, IBIAS, ITEST
-     - 0.47
+     - 0.46
    * - Total
-     - 15.22 (0.951 a pixel)
+     - 15.23 (0.952 a pixel)
 
 VRST supplies the detector current for the 29.5 clocks a frame that a pixel rests in reset, and
 recharges each Cint from VCOL to VRST after its transfer. While a pixel integrates, its detector
@@ -589,33 +589,33 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 281
      - 281
    * - Master reset, phase A
-     - 657
-     - 529
-     - 866
-     - 1097
+     - 432
+     - 443
+     - 620
+     - 623
    * - Master and hold capacitor, phase B
-     - 3132
-     - 2654
-     - 3117
-     - 3276
+     - 3136
+     - 2656
+     - 2702
+     - 3278
    * - Slave on the bus
      - 1080
      - 1180
      - 1304
      - 1022
    * - Total, root sum of squares
-     - 3912
-     - 3509
-     - 4064
-     - 4160
+     - 3883
+     - 3498
+     - 3706
+     - 4062
 
-The master in phase B holds 777 uV rms at tt and dominates, followed by the shared amplifier, of
+The master in phase B holds 778 uV rms at tt and dominates, followed by the shared amplifier, of
 whose noise 93% lies below 1 MHz, inside the injection loop's band. The master's held noise is its
-amplifier's noise over the loop bandwidth (19.4 MHz at tt), which the Miller capacitor sets, and
+amplifier's noise over the loop bandwidth (19.3 MHz at tt), which the Miller capacitor sets, and
 not the kT/C of its 0.35 pF hold capacitor, about 110 uV: with the Miller capacitor's area doubled,
 noise_master read 650 uV at 9.8 MHz (tt, a run outside CI before the hold joined MOUT in phase A,
 which left phase B unchanged). The master's reset noise includes the switch that holds COL at VCOL
-in phase A, with the hold on MOUT. At a conversion gain of about 0.25 uV per electron, 4200
+in phase A, with the hold on MOUT. At a conversion gain of about 0.25 uV per electron, 4100
 electrons are about 1 mV rms on the bus.
 
 Model
@@ -692,20 +692,20 @@ from ``make records``, which runs model_match at the four corners.
      - 0.4167
      - 0.3992
    * - GAIN_MASTER
-     - 1.0012
-     - 0.9934
-     - 0.9951
-     - 1.0081
+     - 1.0003
+     - 0.9931
+     - 0.9933
+     - 1.0070
    * - OFFSET_MASTER (mV)
-     - 3.00
-     - -0.03
-     - 4.24
-     - 11.94
+     - 4.03
+     - 0.50
+     - 4.93
+     - 12.51
    * - MASTER_MAX (V)
      - 1.782
      - 1.605
      - 1.605
-     - 1.874
+     - 1.867
    * - GAIN_SLAVE
      - 0.9989
      - 0.9973
@@ -756,15 +756,15 @@ settled frames of its mode.
      - ss_hot
      - ff_hot
    * - Slope of the bus (mV/nA)
-     - 3.276
-     - 2.904
-     - 2.908
-     - 3.706
+     - 3.273
+     - 2.903
+     - 2.903
+     - 3.702
    * - Bus, dark (V)
-     - 0.262
-     - 0.265
-     - 0.268
+     - 0.264
      - 0.266
+     - 0.270
+     - 0.267
    * - Nonlinearity over 100 to 300 nA (% of 1 V)
      - 0.000
      - 0.000
@@ -778,13 +778,13 @@ settled frames of its mode.
    * - Highest bus, at 450 nA (V)
      - 1.585
      - 1.545
-     - 1.535
+     - 1.534
      - 1.606
    * - Void frame after TEST_EN rises, worst read off its settled level (mV)
      - 58.8
      - 52.2
-     - 52.3
-     - 66.5
+     - 52.2
+     - 66.4
    * - First valid frame after it (mV)
      - 0.2
      - 0.2
@@ -795,7 +795,7 @@ The model's bus is straighter than the column's on transistors, because it does 
 first reads' offset (see Performance). Over range, the bus leaves the line where INT reaches
 the overflow device's knee, at 340 nA at ff_hot with its low MIM. In the model the void frames
 after RST_N and after TEST_EN falls read as settled, and only the frame after TEST_EN rises reads
-wrong, by up to 66.5 mV at ff_hot; VALID marks all three void.
+wrong, by up to 66.4 mV at ff_hot; VALID marks all three void.
 
 Start-up
 --------

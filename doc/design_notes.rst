@@ -123,11 +123,10 @@ at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
-minutes of analysis a corner. With the master sleeping in reset it takes 7.1 to 7.9 minutes, four
-corners at a time on eight cores, and about 5 minutes at one corner alone. The last whole
-``bash .ci/run`` on a clean clone with an empty HOME, with the three configurations and the unit
-tests, took 9.3 minutes on eight cores and 57.4 CPU-minutes (``/usr/bin/time``), so about 32
-minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
+minutes of analysis a corner. It now takes 9.3 to 9.7 minutes, four corners at a time on eight
+cores, and about 5 to 6 minutes at one corner alone. The last whole ``bash .ci/run`` on a clean
+clone with an empty HOME, with the three configurations and the unit tests, took 10.9 minutes on
+eight cores and 70.3 CPU-minutes (``/usr/bin/time``), so about 38 minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
 cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
 Bias kick at wake and sleep
@@ -397,7 +396,7 @@ First read of a frame
 
 In the landed column the first two reads of each frame sat under the line through the others,
 read 0 by 2.9 mV (tt) to 6.7 mV (ss_cold), while read 0's INT swing was short by only 0.66 mV at
-tt, so most of it came from the readout. Four causes were found and removed, one attempt each,
+tt, so most of it came from the readout. Five changes were made, one attempt each,
 and the figure first_read_mv (the larger residual of reads 0 and 1 from the line through reads 2
 to 15, bus against current) was held by a project row at 2 mV. Every figure below is from
 ``signoff sim signoff/column.toml column``, extracted quads.
@@ -427,14 +426,20 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
    master_wake bench had missed it, because its stand-in pixels repeat two fixed levels. TRACK now
    holds its hold on MOUT for the whole clock of its read, so the hold is reset with the master in
    phase A. first_read_mv read 0.66 mV at tt, 2.74 mV at ss_cold, 2.25 mV at ss_hot and 3.90 mV at
-   ff_hot in the last whole run, and the row stays on the pending list with that figure.
+   ff_hot.
+5. The same memory had moved into phase A, where the master, with COL held against the switch to
+   VCOL, did not take up the whole step of a hold at the slow and hot corners (MOUT ended phase A
+   4 mV off VCOL at ss_hot in a copy of master_wake with its nodes saved). The hold on COL and the
+   reset gate divide the error that the reset loop sees, so the reset gate is now twice as wide
+   (W=3 read 2.55 against 2.51 mV at ff_hot, in copies of the column's netlist). first_read_mv
+   read 0.90 mV at tt, 2.76 mV at ss_cold, 1.88 mV at ss_hot and 2.40 mV at ff_hot in the last
+   whole run, and the row stays on the pending list with that figure.
 
-What remains is the same memory, moved into phase A, where the master, holding COL against the
-switch to VCOL, does not take up the whole step of a hold at the slow and hot corners (MOUT ends
-phase A 4 mV off VCOL at ss_hot in a copy of master_wake with its nodes saved), and a drift of about 3 mV over the frame at
+What remains is that memory at ss_cold and ff_hot, and a drift of about 3 mV over the frame at
 ff_hot while NB settles after the wake. With NB's old 0.6 pF the column at ff_hot read 3.35 mV and
-with three times NB's bias current 5.55 mV, so neither was kept. Nonlinearity over all sixteen
-reads is 0.05% (tt) to 0.34% (ff_hot), against 0.39 to 0.67% before.
+with three times NB's bias current 5.55 mV (before the fifth change), so neither was kept.
+Nonlinearity over all sixteen reads is 0.07% (tt) to 0.29% (ff_hot), against 0.39 to 0.67%
+before.
 
 Master wake
 -----------
@@ -474,14 +479,14 @@ transfers (all of the frame but phase B of clocks 2 to 17), a transmission gate 
 holds COL at VCOL meanwhile, and the class-AB bias branch (QP and VQ, 300 nA) stays on so that G2's
 refresh level is ready at wake. The master then wakes into a reset loop whose input is pinned, and
 settles before COL is let go at the start of phase B of clock 2. col_wake_mv read 9.3 mV at tt,
-8.9 mV at ss_cold, 11.0 mV at ss_hot and 10.7 mV at ff_hot in the last whole run (schematic
+8.7 mV at ss_cold, 10.9 mV at ss_hot and 10.6 mV at ff_hot in the last whole run (schematic
 master, slave and bias). With COL held in phase A, the master's offset reaches Ca scaled by the
 ratio of the reset and hold switches, which moved master_step's reads by 0.2 to 1.7 mV, the same
 at every level.
 
-The power per pixel at tt rose from 0.838 to 0.951 uW (``make power``, extracted quads, on the
-landed column and on this one): the master from 3.44 to 4.97 uW and the slave from 2.94 to
-3.11 uW a column. A clock more of CW accounts for about 0.19 uW of the master's and 0.16 uW of the
+The power per pixel at tt rose from 0.838 to 0.952 uW (``make power``, extracted quads, on the
+landed column and on this one): the master from 3.44 to 4.99 uW and the slave from 2.94 to
+3.10 uW a column. A clock more of CW accounts for about 0.19 uW of the master's and 0.16 uW of the
 slave's, and the bias branch in sleep for about 0.28 uW (0.30 uA asleep, in a copy of
 master_wake with the master on its own supply). In that copy the master draws 5.55 uA while awake
 against 5.72 uA for the landed master, so the rest of its rise, about 1 uW, is not explained by
@@ -570,5 +575,5 @@ The column at a crossing
 ------------------------
 
 The whole column was run once at ff, 1.62 V, 70 C with high resistors and capacitors, a crossing
-that no CI corner holds (``make column_crossing``, extracted quads). It read 0.95% read error,
-0.18% nonlinearity, 1.62 mV on reads 0 and 1 and 0.957 uW a pixel, all within the rows.
+that no CI corner holds (``make column_crossing``, extracted quads). It read 0.97% read error,
+0.20% nonlinearity, 1.83 mV on reads 0 and 1 and 0.959 uW a pixel, all within the rows.

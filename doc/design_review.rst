@@ -219,10 +219,11 @@ that follows it. Rows marked open are carried by that later work, which names th
        on the edge that selected read 0; CS and SEL now start in clock 2 on the other hold, so
        read 0 reaches the bus by a swap of holds like every other read. Each hold now joins MOUT
        for the whole clock of its read, so no transfer starts from the read that its hold carried
-       before (for reads 0 and 1, reads 14 and 15 of the previous frame). NB carries 1.8 pF, which
-       halves the tail switches' kick at wake.
+       before (for reads 0 and 1, reads 14 and 15 of the previous frame), and the master's reset
+       gate is twice as wide, so the reset loop takes up the hold's step in phase A. NB carries
+       1.8 pF, which halves the tail switches' kick at wake.
      - Row first_read (reads 0 and 1 against the line through reads 2 to 15, at most 2 mV) on
-       the column bench at every corner: 0.66 mV at tt and up to 3.90 mV at ff_hot after four
+       the column bench at every corner: 0.90 mV at tt and up to 2.76 mV at ss_cold after five
        attempts, so the row stands on the pending list (design notes, First read of a frame).
    * - R20
      - master_step, master_loop and noise_master loaded COL with 60 fF, the schematics and the

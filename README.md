@@ -27,13 +27,13 @@ from the whole `signoff run signoff/column.toml` at the four corners of the lock
 (tt, ss_cold, ss_hot, ff_hot), which leaves its table in build/signoff/column/spec/table.md;
 doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
 signoff/pending, which holds one project row: reads 0 and 1 of a frame against the line through
-the other reads (first_read, at most 2 mV), at 3.90 mV at worst after four recorded attempts.
+the other reads (first_read, at most 2 mV), at 2.76 mV at worst after five recorded attempts.
 Every row of the specification is met.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
 | Injection efficiency | >= 0.99 | 0.9948 | extracted quad | ff_hot, 100 nA |
-| Linearity | <= 1% of 1 V | 0.34% | extracted quads | ff_hot |
+| Linearity | <= 1% of 1 V | 0.29% | extracted quads | ff_hot |
 | Pixel offset (sigma, 30 samples) | <= 4 mV | 3.15 mV | extracted quad | tt |
 | Test mode, first frame that VALID marks | <= 2% | 0.87% | extracted quads | ff_hot |
 | Slave settling, 1 V to 1 mV | <= 200 ns | 132.5 ns | schematic | ss_cold |
@@ -41,8 +41,8 @@ Every row of the specification is met.
 | Injection loop phase margin | >= 45 degrees | 66.3 | extracted quad | ss_hot, 100 nA |
 | Master phase margin | >= 60 degrees | 65.7 | schematic | ff_hot |
 | Slave phase margin | >= 60 degrees | 81.7 | schematic | tt |
-| Column read error, tt | <= 5% of 1 V | 0.32% | extracted quads | tt |
-| Column read error, every corner | <= 5% of 1 V | 1.57% | extracted quads | ss_cold |
+| Column read error, tt | <= 5% of 1 V | 0.39% | extracted quads | tt |
+| Column read error, every corner | <= 5% of 1 V | 1.53% | extracted quads | ss_cold |
 | Model against transistors | <= 1% of 1 V | 0.143% | model against extracted quad | ff_hot |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | RTL and column model in Icarus | |
 | Sequencer setup and hold slack, 5% derate | >= 0 ns | 8.53 ns, 0.130 ns | routed (stock flow, sky130hd) | slow and fast |
@@ -53,10 +53,10 @@ Every row of the specification is met.
 The project holds rows of its own as well. In signoff/column.toml: the neighbours of a pixel at
 1.5 uA read an efficiency of 0.9934 at least (limit 0.99), that pixel's INT stays at 0.267 V or
 above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of phase margin at
-least (limit 45), all on the extracted quad. COL stays within 11.0 mV of VCOL in the clock after
+least (limit 45), all on the extracted quad. COL stays within 10.9 mV of VCOL in the clock after
 the master wakes (limit 20 mV, master_wake, schematic master, slave and bias), the master's middle
-read sits within 0.56 mV of the line through its ends (limit 2 mV, master_step, schematic), and
-reads 0 and 1 sit up to 3.90 mV off the line through the other reads (limit 2 mV, pending).
+read sits within 0.68 mV of the line through its ends (limit 2 mV, master_step, schematic), and
+reads 0 and 1 sit up to 2.76 mV off the line through the other reads (limit 2 mV, pending).
 signoff/crossings.toml holds three cases found at the crossings of the supply, temperature and
 capacitor ranges (its own corners), and signoff/quad.toml the quad's DRC, LVS and its efficiency
 row on the extracted layout (60 um x 60 um at a 30 um pixel pitch). quad.toml and crossings.toml
@@ -65,7 +65,7 @@ end in `SIGNOFF PASS`, and column.toml in `SIGNOFF OPEN`, whose only open item i
 The column's real-number model (model/column.sv) takes its parameters from block runs at each
 corner in the bench model_match, and the sequencer's power (41.1 uW at 5 MHz, fast corner, from
 the flow's report) is listed apart from the column's, because one sequencer serves a whole
-array. The read noise is estimated from .noise runs at about 3900 electrons rms at INT (ff_hot),
+array. The read noise is estimated from .noise runs at about 4100 electrons rms at INT (ff_hot),
 an estimate because ngspice has no periodic noise analysis. Planted faults, each caught: a slave
 cascode gate on the wrong net (slave_settling), Ca drawn at half its area, which nearly doubles
 the model's master gain (master_bow on master_step), VALID raised a frame early (logic_bench), and a
@@ -88,9 +88,9 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs, runs `make test` and prints its own
-CPU time. A whole CI run on a clean clone with an empty HOME took 9.3 minutes on eight cores and
-57.4 CPU-minutes (`/usr/bin/time`), of which the rows of column.toml took 8.1 minutes, the column
-bench 7.1 to 7.9 of them, and the planted faults 28 s. On two cores it would take about 32 minutes.
+CPU time. A whole CI run on a clean clone with an empty HOME took 10.9 minutes on eight cores and
+70.3 CPU-minutes (`/usr/bin/time`), of which the rows of column.toml took 9.8 minutes, the column
+bench 9.3 to 9.7 of them, and the planted faults 22 s. On two cores it would take about 38 minutes.
 Targets outside CI, each with its results in doc/design_notes.rst or doc/datasheet.rst:
 
 | Target | Runs |
