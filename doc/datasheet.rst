@@ -365,7 +365,8 @@ holds, reads 0.97% read error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
 found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
-and the extracted quad. The design notes give every figure of ``make crossings``.
+and the extracted quad, with their figures from the last whole run. The design notes give the
+figures of ``make crossings`` from before the master's sleep was reworked; it was not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -376,11 +377,11 @@ and the extracted quad. The design notes give every figure of ``make crossings``
      - Crossing
    * - Master's middle read against the line through its two ends (mV)
      - <= 2
-     - 0.19
-     - tt_lowv_lowcap
+     - 0.62
+     - ss_cold_lowcap
    * - Slave's bus span error between holds 1 V apart at the top of the range (mV)
      - <= 5
-     - 4.79
+     - 4.69
      - ff_hot_lowv
    * - A dark pixel's INT over its 2 us window (mV)
      - <= 5
@@ -491,6 +492,10 @@ Mismatch
 The offsets are untrimmed. The offset of DET against DCOM drives current through the detector's
 10 Mohm, so it sets the efficiency of the worst pixels of an array: each millivolt costs 0.1% at
 100 nA, and about 2% of the pixels read below 0.99 at 100 nA.
+
+``make mismatch``, ``make efficiency_png`` and ``make recovery`` ran on the quad before COL's drop
+was moved away from the reset rows and were not rerun. The quad's rows in the last whole run
+(efficiency, offset with the CI draw, over range, loop margins) read the same as before the move.
 
 Power
 -----

@@ -104,7 +104,7 @@ C {lab_pin.sym} 2420 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=CW_B}
 C {lab_pin.sym} 2420 630 0 0 {name=l103 lab=VDDO}
 C {lab_pin.sym} 2420 600 0 0 {name=l104 lab=VDD}
-T {cuts Mout_p and Msense_p in sleep, about 25 mV at the largest slewing current} 2280 660 0 0 0.2 0.2 {}
+T {cuts Mout_p and Msense_p in sleep; wide, so it drops little while the output slews} 2280 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=Msense_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l71 lab=VDDO}
 C {lab_pin.sym} 580 600 0 0 {name=l72 lab=X}
