@@ -19,7 +19,7 @@ voff off_src 0 0
 roff off_src off 1k
 
 * phase A: reset closed, pixel apart, the hold on MOUT as TRACK holds it through the whole clock
-xa vdd 0 cola vcol mouta on off on off nb master
+xa vdd 0 cola vcol mouta on off on off nb off on master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccola cola 0 165f
@@ -35,7 +35,7 @@ xtrba_p bota off vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as
 ia 0 xa.out dc 0 ac 0
 
 * phase B: pixel on COL, hold on MOUT
-xb vdd 0 colb vcol moutb off on on off nb master
+xb vdd 0 colb vcol moutb off on on off nb off on master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccolb colb 0 165f

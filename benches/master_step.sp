@@ -45,7 +45,7 @@ roff off_src off 1k
 * the master with a pixel that stands in for the drawn one (its transfer gate, Cint and 41 fF of
 * wiring on INT), precharged to vint, and a hold capacitor precharged to the opposite read
 .subckt transfer VDD VCOL NB MRST MRSTB PRE PREB PREH PREHB TX TXB TRK TRKB ON OFF MOUT INT vint=1 vold=1
-xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB master
+xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB OFF ON master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccol COL 0 165f

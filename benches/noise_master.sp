@@ -19,7 +19,7 @@ voff off_src 0 0
 roff off_src off 1k
 
 * phase A: reset closed, pixel apart, the hold on MOUT as TRACK holds it through the whole clock
-xa vdd 0 cola vcol mouta on off on off nb master
+xa vdd 0 cola vcol mouta on off on off nb off on master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccola cola 0 165f
@@ -34,13 +34,14 @@ xtrba_n bota on vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.
 xtrba_p bota off vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase B: pixel on COL, hold tracking MOUT
-xb vdd 0 colb vcol moutb off on on off nb master
+xb vdd 0 colb vcol moutb off on on off nb off on master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccolb colb 0 165f
-* the DC levels of the floating feedback and of G2 are set by noiseless conductances (10 and
-* 1 Gohm), because resistors there would add a low-frequency noise that the circuit does not have
-gdcb colb moutb colb moutb 0.1n
+* the DC levels of the floating feedback and of G2 are set by noiseless conductances (100 Mohm,
+* as master_loop sets it, and 1 Gohm), because resistors there would add a low-frequency noise that
+* the circuit does not have; with 10 Gohm, leakage put MOUT far from VCOL
+gdcb colb moutb colb moutb 10n
 gqb xb.g2 xb.vq xb.g2 xb.vq 1n
 xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxb_p colb off intb vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
@@ -61,6 +62,8 @@ set num_threads=1
 option sparse
 op
 print v(mouta) v(moutb) v(cola) v(colb) v(topb)
+* phase B's operating point, which the figure needs within 10 mV of VCOL
+echo "vcol $&v(vcol) col $&v(colb) mout $&v(moutb)" > master_levels.dat
 
 * held voltage per charge on INT
 alter @iq[acmag] = 1

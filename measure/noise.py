@@ -18,7 +18,7 @@ real part and imaginary part a row. Spectra are interpolated as straight lines o
 and noise below the first frequency of the sweep (1 Hz) is left out as drift.
 
     python3 -m measure.noise quad ADMITTANCE TOTAL QUAD      (in $SIGNOFF_DIR, at $SIGNOFF_TEMP)
-    python3 -m measure.noise master CHARGE HOLD RESET
+    python3 -m measure.noise master CHARGE HOLD RESET LEVELS
     python3 -m measure.noise slave CHARGE CA_ADMITTANCE BUS
     python3 -m measure.noise table FOLDER [CORNER ...]      (runs of `signoff sim --out FOLDER`)
 """
@@ -33,6 +33,9 @@ BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 KELVIN = 273.15
 WINDOW = 2e-6
+# the master's charge gain, between the pole of its 100 Mohm DC path and its band
+MASTER_BAND = 1e5
+LEVEL_LIMIT = 10e-3
 
 
 class NoiseError(Exception):
@@ -118,17 +121,23 @@ def capacitance(frequencies, admittances):
     return value
 
 
-def charge_gain(frequencies, impedances):
+def charge_gain(frequencies, impedances, band=None):
     """(capacitance, -3 dB bandwidth) of a transimpedance that integrates charge in band.
 
-    The charge gain |Z| 2 pi f C is taken at the first frequency as its level in band; the
-    bandwidth is where it first falls 3 dB below that level.
+    The charge gain |Z| 2 pi f C is taken as its level in band at the first frequency at or above
+    band (the first frequency of the sweep without it); the bandwidth is where it first falls
+    3 dB below that level above there.
     """
     gains = [abs(z) * 2 * math.pi * f for f, z in zip(frequencies, impedances)]
-    if gains[0] <= 0:
-        raise NoiseError("no transimpedance at the first frequency")
-    level = gains[0]
-    for k in range(1, len(gains)):
+    start = 0
+    if band is not None:
+        start = next((k for k, f in enumerate(frequencies) if f >= band), None)
+        if start is None or start == len(frequencies) - 1:
+            raise NoiseError(f"the sweep ends before {band:g} Hz")
+    if gains[start] <= 0:
+        raise NoiseError(f"no transimpedance at {frequencies[start]:g} Hz")
+    level = gains[start]
+    for k in range(start + 1, len(gains)):
         if gains[k] < level / math.sqrt(2):
             a, b = math.log(gains[k - 1] / level), math.log(gains[k] / level)
             fraction = (math.log(1 / math.sqrt(2)) - a) / (b - a)
@@ -171,15 +180,41 @@ def quad(admittance, total, quiet):
     ]
 
 
-def master(charge, hold, reset):
-    ca, bandwidth = charge_gain(*read_complex(charge))
+def read_levels(path):
+    """Named levels from a line of name and value pairs, as `echo` writes them."""
+    with open(path) as stream:
+        words = stream.read().split()
+    if not words or len(words) % 2:
+        raise NoiseError(f"{path}: not name and value pairs")
+    levels = {}
+    for name, word in zip(words[::2], words[1::2]):
+        try:
+            levels[name] = float(word)
+        except ValueError:
+            raise NoiseError(f"{path}: {name} is not a number: {word}") from None
+    return levels
+
+
+def master(charge, hold, reset, levels):
+    ca, bandwidth = charge_gain(*read_complex(charge), band=MASTER_BAND)
     hold_variance = sampled_variance(*read_spectrum(hold))
     reset_variance = sampled_variance(*read_spectrum(reset))
+
+    # held noise of a master whose phase B sits away from VCOL is not the circuit's: printed as 1 V
+    level = read_levels(levels)
+    missing = {"vcol", "col", "mout"} - set(level)
+    if missing:
+        raise NoiseError(f"{levels}: no level for {', '.join(sorted(missing))}")
+    off = max(abs(level["col"] - level["vcol"]), abs(level["mout"] - level["vcol"]))
+    held = math.sqrt(hold_variance) if off <= LEVEL_LIMIT else 1.0
+    if off > LEVEL_LIMIT:
+        print(f"noise_master: COL or MOUT {off * 1e3:.1f} mV from VCOL in phase B", file=sys.stderr)
     return [
         ("ca_ff", ca * 1e15),
         ("master_bandwidth_mhz", bandwidth / 1e6),
-        ("master_uv", math.sqrt(hold_variance) * 1e6),
-        ("master_e", electrons(hold_variance * ca ** 2)),
+        ("level_off_mv", off * 1e3),
+        ("held_uv", held * 1e6),
+        ("master_e", electrons(held ** 2 * ca ** 2)),
         ("master_reset_uv", math.sqrt(reset_variance) * 1e6),
         ("master_reset_e", electrons(reset_variance * ca ** 2)),
     ]
@@ -246,7 +281,7 @@ def table(folder, corners):
 
 
 def main(arguments):
-    kinds = {"quad": (quad, 3), "master": (master, 3), "slave": (slave, 3)}
+    kinds = {"quad": (quad, 3), "master": (master, 4), "slave": (slave, 3)}
     if arguments and arguments[0] == "table" and len(arguments) >= 2:
         corners = arguments[2:] or ["tt", "ss_cold", "ss_hot", "ff_hot"]
         try:

@@ -139,12 +139,14 @@ def test_master_and_slave_figures(tmp_path):
     hold = math.sqrt(4e-14 * math.pi * 20e6 / 2)
     reset = math.sqrt(1e-16 * math.pi * 50e6 / 2)
 
-    done = run(tmp_path, "master", "charge.dat", "hold.dat", "reset.dat")
+    (tmp_path / "levels.dat").write_text("vcol 0.93 col 0.931 mout 0.925\n")
+    done = run(tmp_path, "master", "charge.dat", "hold.dat", "reset.dat", "levels.dat")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["ca_ff"] == pytest.approx(600, rel=0.002)
     assert found["master_bandwidth_mhz"] == pytest.approx(20, rel=0.01)
-    assert found["master_uv"] == pytest.approx(hold * 1e6, rel=0.01)
+    assert found["level_off_mv"] == pytest.approx(5, rel=0.01)
+    assert found["held_uv"] == pytest.approx(hold * 1e6, rel=0.01)
     assert found["master_e"] == pytest.approx(hold * 0.6e-12 / ELECTRON, rel=0.01)
     assert found["master_reset_e"] == pytest.approx(reset * 0.6e-12 / ELECTRON, rel=0.01)
 
@@ -161,7 +163,8 @@ def test_garbled_file_fails(tmp_path):
     write_complex(tmp_path / "charge.dat", frequencies,
                   [-1 / (2j * math.pi * f * 0.6e-12 * (1 + 1j * f / 20e6)) for f in frequencies])
     garbled = os.path.join(CASES, "noise_garbled.dat")
-    done = run(tmp_path, "master", "charge.dat", garbled, garbled)
+    (tmp_path / "levels.dat").write_text("vcol 0.93 col 0.93 mout 0.93\n")
+    done = run(tmp_path, "master", "charge.dat", garbled, garbled, "levels.dat")
     assert done.returncode != 0
     assert done.stdout == ""
 
@@ -171,7 +174,8 @@ def test_density_not_a_number_fails(tmp_path):
     write_complex(tmp_path / "charge.dat", frequencies,
                   [-1 / (2j * math.pi * f * 0.6e-12 * (1 + 1j * f / 20e6)) for f in frequencies])
     negative = os.path.join(CASES, "noise_negative.dat")
-    done = run(tmp_path, "master", "charge.dat", negative, negative)
+    (tmp_path / "levels.dat").write_text("vcol 0.93 col 0.93 mout 0.93\n")
+    done = run(tmp_path, "master", "charge.dat", negative, negative, "levels.dat")
     assert done.returncode != 0
     assert done.stdout == ""
 
@@ -194,5 +198,60 @@ def test_table_worst_corner_in_both_orders():
 
 def test_table_with_a_missing_run_fails():
     done = run(ROOT, "table", os.path.join(CASES, "noise_run"), "tt", "ff_hot")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_charge_gain_inside_the_band():
+    # a 100 Mohm DC path across 0.6 pF puts a pole at 2.65 kHz, which the level at 1 kHz would take in
+    frequencies = sweep(1e3, 1e9)
+    dc = 1 / (2 * math.pi * 100e6 * 0.6e-12)
+    values = [1 / (2j * math.pi * f * 0.6e-12 * (1 + dc / (1j * f)) * (1 + 1j * f / 20e6)) for f in frequencies]
+    capacitance, bandwidth = noise.charge_gain(frequencies, values, band=1e5)
+    assert capacitance == pytest.approx(0.6e-12, rel=0.002)
+    assert bandwidth == pytest.approx(20e6, rel=0.01)
+    low, _ = noise.charge_gain(frequencies, values)
+    assert low > 1.5 * 0.6e-12
+
+
+def test_charge_gain_band_beyond_the_sweep_fails():
+    frequencies = sweep(1e3, 1e5)
+    values = [1 / (2j * math.pi * f * 0.6e-12) for f in frequencies]
+    with pytest.raises(noise.NoiseError):
+        noise.charge_gain(frequencies, values, band=1e6)
+
+
+@pytest.fixture
+def master_files(tmp_path):
+    frequencies = sweep(1e3, 1e9)
+    write_complex(tmp_path / "charge.dat", frequencies,
+                  [-1 / (2j * math.pi * f * 0.6e-12 * (1 + 1j * f / 20e6)) for f in frequencies])
+    wide = sweep(1, 1e10)
+    write_spectrum(tmp_path / "hold.dat", wide, [math.sqrt(p) for p in one_pole(wide, 4e-14, 20e6)])
+    write_spectrum(tmp_path / "reset.dat", wide, [math.sqrt(p) for p in one_pole(wide, 1e-16, 50e6)])
+    return tmp_path
+
+
+@pytest.mark.parametrize("levels", ["vcol 0.93 col 0.93 mout 1.47", "vcol 0.93 col 0.915 mout 0.93",
+                                    "mout 0.93 col 0.93 vcol 0.945"])
+def test_master_away_from_vcol_prints_a_failing_figure(master_files, levels):
+    (master_files / "levels.dat").write_text(levels + "\n")
+    done = run(master_files, "master", "charge.dat", "hold.dat", "reset.dat", "levels.dat")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["held_uv"] == 1e6
+    assert found["level_off_mv"] > 10
+
+
+@pytest.mark.parametrize("levels", ["", "vcol 0.93 col 0.93", "vcol 0.93 col x mout 0.93", "vcol 0.93 col 0.93 mout"])
+def test_master_levels_garbled_or_missing_fail(master_files, levels):
+    (master_files / "levels.dat").write_text(levels + "\n")
+    done = run(master_files, "master", "charge.dat", "hold.dat", "reset.dat", "levels.dat")
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_master_without_levels_file_fails(master_files):
+    done = run(master_files, "master", "charge.dat", "hold.dat", "reset.dat", "levels.dat")
     assert done.returncode != 0
     assert done.stdout == ""

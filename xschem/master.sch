@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {6 x 100 nA from NB} -120 60 0 0 0.2 0.2 {}
+T {18 x 100 nA from NB in every phase} -120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcw_tail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CW}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=NT}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=NCX}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VCOL}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SRC}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {weak inversion} 480 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=D}
+T {weak inversion; 8 um2 each, so their flicker stays under the thermal noise of the band} 480 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=NCD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=COL}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
@@ -31,24 +31,24 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDL}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {long, so the first stage has gain and D sits close to X} 1080 60 0 0 0.2 0.2 {}
+T {long, so the first stage has gain} 1080 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDL}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mout_p L=0.15 W=0.85 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mout_p L=0.35 W=0.85 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDDO}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {short, so X carries little gate charge} 1680 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mout_n L=0.25 W=0.5 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+T {0.35 um, so X idles low enough to swing up at 1.62 V and the output keeps its gain low in the range} 1680 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mout_n L=0.25 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=G2}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=NS}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {15 x Mqbias while G2 holds its refresh level} 1980 60 0 0 0.2 0.2 {}
+T {about 1.3 uA idle, 9 x Mqbias while G2 holds its refresh level} 1980 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cq W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l33 lab=G2}
 C {lab_pin.sym} 0 330 0 0 {name=l34 lab=X}
@@ -58,18 +58,18 @@ C {lab_pin.sym} 320 270 0 0 {name=l35 lab=QP}
 C {lab_pin.sym} 280 300 0 0 {name=l36 lab=NB}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l38 lab=VSS}
-T {100 nA from NB} 180 360 0 0 0.2 0.2 {}
+T {100 nA from NB; with the VQ branch, the only current in sleep} 180 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mbias_diode L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 880 300 0 0 {name=l44 lab=QP}
 C {lab_pin.sym} 920 330 0 0 {name=l45 lab=QP}
 C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mbias_mirror L=2 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mbias_mirror L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=QP}
-C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VQ}
+C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VCAS}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VDD}
-T {small; on in sleep too, so G2's refresh level is ready at wake} 1080 360 0 0 0.2 0.2 {}
+T {feeds the VCAS and VQ stack; on in sleep too, so G2's refresh level and the cascode gates are ready at wake} 1080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mqbias L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=VQ}
 C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=VQ}
@@ -105,38 +105,10 @@ C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=CW_B}
 C {lab_pin.sym} 2420 630 0 0 {name=l103 lab=VDDO}
 C {lab_pin.sym} 2420 600 0 0 {name=l104 lab=VDD}
 T {cuts Mout_p and Msense_p in sleep; wide, so it drops little while the output slews} 2280 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=Msense_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l71 lab=VDDO}
-C {lab_pin.sym} 580 600 0 0 {name=l72 lab=X}
-C {lab_pin.sym} 620 630 0 0 {name=l73 lab=TB}
-C {lab_pin.sym} 620 600 0 0 {name=l74 lab=VDD}
-T {about 1/24 of Mout_p} 480 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=Mboost_d L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l75 lab=TB}
-C {lab_pin.sym} 880 600 0 0 {name=l76 lab=TB}
-C {lab_pin.sym} 920 630 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 920 600 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mboost_p L=0.5 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l79 lab=NT}
-C {lab_pin.sym} 1180 600 0 0 {name=l80 lab=TB}
-C {lab_pin.sym} 1220 630 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 1220 600 0 0 {name=l82 lab=VSS}
-T {adds tail current while Mout_p sources, more runs away and overshoots} 1080 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=Mboost_n L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l83 lab=NT}
-C {lab_pin.sym} 1480 600 0 0 {name=l84 lab=G2}
-C {lab_pin.sym} 1520 630 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 1520 600 0 0 {name=l86 lab=VSS}
-T {adds tail current while Mout_n sinks} 1380 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l87 lab=X}
-C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=CZ}
-T {Miller, 60 fF} 1680 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 600 0 0 {name=Rz L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 570 0 0 {name=l105 lab=CZ}
-C {lab_pin.sym} 2700 630 0 0 {name=l106 lab=OUT}
-C {lab_pin.sym} 2680 600 0 0 {name=l107 lab=VSS}
-T {about 20 kohm, a zero that keeps phase A above 60 degrees with the column's 165 fF on COL} 2580 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=l87 lab=NCX}
+C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=OUT}
+T {about 0.16 pF into the cascode's source: its band sets the held noise} 1680 660 0 0 0.2 0.2 {}
 C {vsource.sym} 2100 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l89 lab=MOUT}
 C {lab_pin.sym} 2100 630 0 0 {name=l90 lab=OUT}
@@ -150,7 +122,7 @@ C {lab_pin.sym} 320 870 0 0 {name=l93 lab=COL}
 C {lab_pin.sym} 280 900 0 0 {name=l94 lab=MRST}
 C {lab_pin.sym} 320 930 0 0 {name=l95 lab=MOUT}
 C {lab_pin.sym} 320 900 0 0 {name=l96 lab=VSS}
-T {reset gate twice the COL hold's width, so the reset loop keeps most of its gain against it} 180 990 0 0 0.2 0.2 {}
+T {wide low-Vt reset gate, so it adds little phase to the reset loop} 180 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mrst_p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l97 lab=MOUT}
 C {lab_pin.sym} 580 900 0 0 {name=l98 lab=MRST_B}
@@ -180,15 +152,64 @@ C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
 T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_col L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l108 lab=COL}
-C {lab_pin.sym} 880 900 0 0 {name=l109 lab=MRST}
+C {lab_pin.sym} 880 900 0 0 {name=l109 lab=COLH}
 C {lab_pin.sym} 920 930 0 0 {name=l110 lab=VCOL}
 C {lab_pin.sym} 920 900 0 0 {name=l111 lab=VSS}
-T {holds COL at VCOL while the master resets, so the master wakes from its sleep against VCOL and not through COL} 780 960 0 0 0.2 0.2 {}
+T {holds COL at VCOL while the master sleeps, and lets go once its reset loop has settled} 780 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mhold_colp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l112 lab=VCOL}
-C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=MRST_B}
+C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=COLH_B}
 C {lab_pin.sym} 1220 930 0 0 {name=l114 lab=COL}
 C {lab_pin.sym} 1220 900 0 0 {name=l115 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mcas_x L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l1126 lab=X}
+C {lab_pin.sym} 280 -300 0 0 {name=l1127 lab=VCAS}
+C {lab_pin.sym} 320 -270 0 0 {name=l1128 lab=NCX}
+C {lab_pin.sym} 320 -300 0 0 {name=l1129 lab=VSS}
+T {Cc returns through this cascode's source, so the output stage's pole moves out and no zero is needed} 180 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mcas_d L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l1130 lab=D}
+C {lab_pin.sym} 580 -300 0 0 {name=l1131 lab=VCAS}
+C {lab_pin.sym} 620 -270 0 0 {name=l1132 lab=NCD}
+C {lab_pin.sym} 620 -300 0 0 {name=l1133 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=Mcas_bias L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=l1134 lab=VCAS}
+C {lab_pin.sym} 880 -300 0 0 {name=l1135 lab=VCAS}
+C {lab_pin.sym} 920 -270 0 0 {name=l1136 lab=VQ}
+C {lab_pin.sym} 920 -300 0 0 {name=l1137 lab=VSS}
+T {stacked on Mqbias: the cascodes gate, one VGS above VQ} 780 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=Mcvcas L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 0 {name=l1119 lab=VSS}
+C {lab_pin.sym} 1180 -300 0 0 {name=l1120 lab=VCAS}
+C {lab_pin.sym} 1220 -270 0 0 {name=l1121 lab=VSS}
+C {lab_pin.sym} 1220 -300 0 0 {name=l1122 lab=VSS}
+T {filters the cascode gates above about 100 kHz} 1080 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=Mboost_n L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l1135 lab=NT}
+C {lab_pin.sym} 1480 600 0 0 {name=l1136 lab=G2}
+C {lab_pin.sym} 1520 630 0 0 {name=l1137 lab=VSS}
+C {lab_pin.sym} 1520 600 0 0 {name=l1138 lab=VSS}
+T {adds tail current while Mout_n sinks} 1380 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mtail_b L=2 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 0 {name=l1127 lab=NTB}
+C {lab_pin.sym} 1480 -300 0 0 {name=l1128 lab=NB}
+C {lab_pin.sym} 1520 -270 0 0 {name=l1129 lab=VSS}
+C {lab_pin.sym} 1520 -300 0 0 {name=l1130 lab=VSS}
+T {8 more units in phase B only: the transfer gets the speed and the unity-gain reset loop keeps its margin} 1380 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mphase_b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 0 {name=l1131 lab=NT}
+C {lab_pin.sym} 1780 -300 0 0 {name=l1132 lab=MRST_B}
+C {lab_pin.sym} 1820 -270 0 0 {name=l1133 lab=NTB}
+C {lab_pin.sym} 1820 -300 0 0 {name=l1134 lab=VSS}
+C {capa.sym} 1400 1200 0 0 {name=Cw_ncx m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1400 1170 0 0 {name=l1135 lab=NCX}
+C {lab_pin.sym} 1400 1230 0 0 {name=l1136 lab=VSS}
+C {capa.sym} 1600 1200 0 0 {name=Cw_ncd m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 1170 0 0 {name=l1137 lab=NCD}
+C {lab_pin.sym} 1600 1230 0 0 {name=l1138 lab=VSS}
+C {capa.sym} 1800 1200 0 0 {name=Cw_vcas m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 1170 0 0 {name=l1139 lab=VCAS}
+C {lab_pin.sym} 1800 1230 0 0 {name=l1140 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
@@ -199,3 +220,5 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=MRST_B}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=CW}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=CW_B}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=NB}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=COLH}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=COLH_B}
