@@ -16,6 +16,7 @@ module sequencer_dump;
     logic [1:0]  sel;
     logic        cs;
     logic        cw;
+    logic        col_hold;
     logic        test_en;
     logic        frame;
     logic        valid;

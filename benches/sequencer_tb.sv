@@ -8,6 +8,7 @@ module sequencer_case #(
     localparam int FRAME = 40;
     localparam int FIRST_READ = 3;
     localparam int TEST_CLOCK = 20;
+    localparam int HOLD_RELEASE = 1;
     localparam int LEAD_MIN = 20;
     localparam int LEAD_MAX = 23;
     localparam int CLOCKS = LEAD_MAX + 3 * FRAME + 2;
@@ -30,25 +31,27 @@ module sequencer_case #(
     logic        test_en;
     logic        frame;
     logic        valid;
+    logic        col_hold;
 
     sequencer #(.VOID_FRAMES(VOID_FRAMES)) dut (.*);
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // bit order: rst[15:0], tx[15:0], mrst, track[1:0], sel[1:0], cs, cw, test_en, frame, valid
-    typedef logic [41:0] outputs_t;
-    localparam int RST = 26;
-    localparam int TX = 10;
-    localparam int MRST_BIT = 9;
-    localparam int TRACK = 7;
-    localparam int SEL = 5;
-    localparam int CW_BIT = 3;
-    localparam int TEST_EN_BIT = 2;
-    localparam int VALID_BIT = 0;
-    localparam int RISING_ONLY = 7;
+    // bit order: rst[15:0], tx[15:0], mrst, track[1:0], sel[1:0], cs, cw, test_en, frame, valid, col_hold
+    typedef logic [42:0] outputs_t;
+    localparam int RST = 27;
+    localparam int TX = 11;
+    localparam int MRST_BIT = 10;
+    localparam int TRACK = 8;
+    localparam int SEL = 6;
+    localparam int CW_BIT = 4;
+    localparam int TEST_EN_BIT = 3;
+    localparam int VALID_BIT = 1;
+    localparam int COL_HOLD_BIT = 0;
+    localparam int RISING_ONLY = 8;
 
     outputs_t observed;
-    assign observed = {rst, tx, mrst, track, sel, cs, cw, test_en, frame, valid};
+    assign observed = {rst, tx, mrst, track, sel, cs, cw, test_en, frame, valid, col_hold};
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -80,11 +83,11 @@ module sequencer_case #(
             se[j] = c >= 2 && c <= 18 && (c + 1) % 2 == j;
         end
         return {r, t, !(phase_b && c >= 2 && c <= 17), tr, se, c >= 2 && c <= 18, c <= 18, test,
-                c == FIRST_READ, valid_now};
+                c == FIRST_READ, valid_now, c < HOLD_RELEASE || c > 18};
     endfunction
 
     function automatic outputs_t reset_state();
-        return {16'hffff, 16'h0, 1'b1, 9'h0};
+        return {16'hffff, 16'h0, 1'b1, 9'h0, 1'b1};
     endfunction
 
     // no unknown level and no change away from the right edge
@@ -193,6 +196,7 @@ module sequencer_case #(
         reported = 0;
         for (int i = 0; i < recorded; i++) begin
             int c;
+            bit transfer;
             c = ((i - anchor) % FRAME + FRAME) % FRAME;
 
             // test_en takes the request as it stood at the end of clock 17
@@ -230,10 +234,17 @@ module sequencer_case #(
                 end
             end
 
+            // COL is held whenever the master sleeps and released in any clock with a transfer
+            transfer = samples[2 * i][TX +: 16] !== '0 || samples[2 * i + 1][TX +: 16] !== '0;
             for (int phase = 0; phase < 2; phase++) begin
                 outputs_t want;
                 if (samples[2 * i + phase][MRST_BIT] !== 1'b0 && samples[2 * i + phase][TX +: 16] !== '0)
                     fail($sformatf("mrst high with tx in clock %0d phase %s", c, phase ? "B" : "A"));
+                if (samples[2 * i + phase][CW_BIT] !== 1'b1 && samples[2 * i + phase][COL_HOLD_BIT] !== 1'b1)
+                    fail($sformatf("col_hold low with cw low in clock %0d phase %s", c, phase ? "B" : "A"));
+                if (transfer && samples[2 * i + phase][COL_HOLD_BIT] !== 1'b0)
+                    fail($sformatf("col_hold high in clock %0d phase %s, which has a transfer", c,
+                                   phase ? "B" : "A"));
                 for (int j = 0; j < 2; j++)
                     if (samples[2 * i + phase][TRACK + j] !== 1'b0 && samples[2 * i + phase][SEL + j] !== 1'b0)
                         fail($sformatf("track[%0d] and sel[%0d] high together in clock %0d phase %s", j, j, c,

@@ -53,6 +53,7 @@ module column_model #(
     logic [1:0]  sel;
     logic        cs;
     logic        cw;
+    logic        col_hold;
 
     sequencer #(.VOID_FRAMES(VOID_FRAMES)) timing (.*);
 

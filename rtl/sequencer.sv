@@ -15,7 +15,8 @@ module sequencer #(
     output logic        cw,
     output logic        test_en,
     output logic        frame,
-    output logic        valid
+    output logic        valid,
+    output logic        col_hold
 );
 
     localparam int unsigned FRAME = 40;
@@ -23,9 +24,15 @@ module sequencer #(
     localparam int unsigned TEST_CLOCK = 20;
     localparam int unsigned WINDOW = 10;
     localparam int unsigned FIRST_READ = 3;
+    localparam int unsigned HOLD_RELEASE = 1;
 
     if (VOID_FRAMES > 3) begin : void_frames_range
         $error("VOID_FRAMES must be 0 to 3");
+    end
+
+    // the hold must open after CW rises and before the first transfer, in phase B of clock 2
+    if (HOLD_RELEASE < 1 || HOLD_RELEASE > 2) begin : hold_release_range
+        $error("HOLD_RELEASE must be 1 or 2");
     end
 
     // reset: asserted at once, released on a rising edge
@@ -135,6 +142,13 @@ module sequencer #(
             cs  <= in_range(count_next, 2, 18);
             sel <= sel_whole(count_next);
         end
+    end
+
+    // col_hold keeps COL at VCOL while the master's currents are cut. Once the master is awake its
+    // reset loop alone sets COL, and a hold left on would make the amplifier fight the switch.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) col_hold <= 1'b1;
+        else          col_hold <= !in_range(count_next, HOLD_RELEASE, 18);
     end
 
     // test request, synchronised and taken once a frame

@@ -95,12 +95,15 @@ def test_icarus_dump_of_the_sequencer(tmp_path):
     period = 200_000
     start = [time for time, value in dump.signal("dut.count").changes if value == "000000"][1]
 
-    # CW over clocks 0 to 18, CS and SEL over clocks 2 to 18 with SEL[1] in clock 2, TX of read 0 in phase B
-    # of clock 2, RST of read 0 released in phase B of clock 32, MRST released in phase B of clocks 2 to 17,
-    # TRACK[0] over the whole of each even clock 2 to 16 and TRACK[1] over each odd clock 3 to 17
+    # CW over clocks 0 to 18, COL_HOLD released over clocks 1 to 18, CS and SEL over clocks 2 to 18 with
+    # SEL[1] in clock 2, TX of read 0 in phase B of clock 2, RST of read 0 released in phase B of clock 32,
+    # MRST released in phase B of clocks 2 to 17, TRACK[0] over the whole of each even clock 2 to 16 and
+    # TRACK[1] over each odd clock 3 to 17
     last = start + 40 * period - 1
     cw = dump.signal("sequencer_dump.cw").steps(start, last)
     assert cw == [(start, "1"), (start + 19 * period, "0")]
+    col_hold = dump.signal("sequencer_dump.col_hold").steps(start, last)
+    assert col_hold == [(start, "1"), (start + period, "0"), (start + 19 * period, "1")]
     cs = dump.signal("sequencer_dump.cs").steps(start, last)
     assert cs == [(start, "0"), (start + 2 * period, "1"), (start + 19 * period, "0")]
     sel = dump.signal("sequencer_dump.sel").steps(start, start + 4 * period)

@@ -3,13 +3,14 @@
 // d_cosim with Icarus passes at most 32 bits a port, so the outputs are split
 // in two. Ports map in declaration order and each vector most significant bit
 // first, so the deck lists inputs as [TEST_REQ RST_N CLK] and outputs as
-// [RST0 .. RST15 TX0 .. TX15 MRST TRACK0 TRACK1 SEL0 SEL1 CS CW TEST_EN FRAME VALID].
+// [RST0 .. RST15 TX0 .. TX15 MRST TRACK0 TRACK1 SEL0 SEL1 CS CW TEST_EN FRAME VALID
+// COL_HOLD].
 // Give the input adc_bridge equal in_low and in_high, because a time point
 // inside the unknown band makes Icarus see two rising clock edges.
 module sequencer_cosim (
     input  logic [2:0]  in,
     output logic [31:0] pixel,
-    output logic [9:0]  column
+    output logic [10:0] column
 );
 
     logic [15:0] rst;
@@ -22,6 +23,7 @@ module sequencer_cosim (
     logic        test_en;
     logic        frame;
     logic        valid;
+    logic        col_hold;
 
     sequencer dut (
         .clk      (in[0]),
@@ -36,7 +38,8 @@ module sequencer_cosim (
         .cw       (cw),
         .test_en  (test_en),
         .frame    (frame),
-        .valid    (valid)
+        .valid    (valid),
+        .col_hold (col_hold)
     );
 
     function automatic logic [15:0] reversed(input logic [15:0] value);
@@ -46,6 +49,6 @@ module sequencer_cosim (
     // the reset lines cross their bridge inverted (its levels are swapped in the column), because
     // every output is 0 at the operating point and the pixels must start in reset
     assign pixel = {reversed(~rst), reversed(tx)};
-    assign column = {mrst, track[0], track[1], sel[0], sel[1], cs, cw, test_en, frame, valid};
+    assign column = {mrst, track[0], track[1], sel[0], sel[1], cs, cw, test_en, frame, valid, col_hold};
 
 endmodule
