@@ -106,6 +106,8 @@ clock 20 with every pixel in reset, so the first frame is whole.
      - Asserted
    * - CW (master and slave awake)
      - clocks 0 to 18
+   * - COL_HOLD (COL held at VCOL)
+     - clocks 19 to 39 and 0
    * - MRST (master reset)
      - always, except phase B of clocks 2 to 17
    * - TX of read k

@@ -26,6 +26,7 @@ LANES = [
     ("SEL[1]", "sel", 1),
     ("CS", "cs", None),
     ("CW", "cw", None),
+    ("COL_HOLD", "col_hold", None),
     ("FRAME", "frame", None),
     ("VALID", "valid", None),
     ("TEST_REQ", "test_req", None),
@@ -62,7 +63,7 @@ def main(vcd_path, image_path):
     start = frame_start(dump, period)
     stop = start + FRAME * period
 
-    plot, axis = plt.subplots(figsize=(11, 6.2))
+    plot, axis = plt.subplots(figsize=(11, 6.6))
     height = 0.62
     for lane, (label, name, index) in enumerate(LANES):
         base = len(LANES) - 1 - lane
