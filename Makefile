@@ -43,7 +43,7 @@ build/rtl/sequencer_tb.vvp: rtl/sequencer.sv model/column.sv benches/column_tb.s
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -I benches -o $@ -s sequencer_tb $(filter %.sv,$^)
 
-column: deps netlists sequencer
+column: deps netlists sequencer layout
 	signoff sim signoff/column.toml column --corner tt
 	PYTHONPATH=. python3 doc/plot_column.py $(RUN)/column.dat doc/column_tt.png
 

@@ -22,7 +22,7 @@ rten ten_src test_en 1k
 vtenb tenb_src 0 0
 rtenb tenb_src test_en_b 1k
 
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate vcl bias
+xbias vdd vss ibias itest vref test_en test_en_b pbq nb nbs tgate vcl bias
 
 * sixteen pixel test devices and the column wire on TGATE
 xtest det tgate vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16

@@ -18,11 +18,12 @@ ibias 0 ibias 100n
 ribias ibias 0 100meg
 itest 0 itest 0
 ritest itest 0 100meg
-xbias vdd vss ibias itest vref test_en test_en_b pbq nb tgate vcl bias
+xbias vdd vss ibias itest vref test_en test_en_b pbq nbm nbs tgate vcl bias
 cpbq pbq vdd 0.3p
 cvcl vcl 0 0.2p
 ctgate tgate 0 1.1p
-cnbwire nb 0 10f
+cnbmwire nbm 0 10f
+cnbswire nbs 0 10f
 
 * clock and reset, each through 1 kohm
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
@@ -38,12 +39,12 @@ vtreq test_req 0 0
 * joined in the bench by a digital OR ahead of their line drivers
 aclock [clk rst_n test_req] [clk_d rst_n_d test_req_d] seq_in
 .model seq_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
-aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid] seq
+aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid d_col_hold] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 aeven [d_tx0 d_tx2 d_tx4 d_tx6 d_tx8 d_tx10 d_tx12 d_tx14] d_tx_even tx_any
 aodd [d_tx1 d_tx3 d_tx5 d_tx7 d_tx9 d_tx11 d_tx13 d_tx15] d_tx_odd tx_any
 .model tx_any d_or (rise_delay=1e-12 fall_delay=1e-12)
-aout [d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_tx_even d_tx_odd] [seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o seq_tx_even_o seq_tx_odd_o] seq_out
+aout [d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_tx_even d_tx_odd d_col_hold] [seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o seq_tx_even_o seq_tx_odd_o seq_col_hold_o] seq_out
 .model seq_out dac_bridge (out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)
 rseq_mrst seq_mrst_o seq_mrst 2k
 rseq_track0 seq_track0_o seq_track0 2k
@@ -55,6 +56,7 @@ rseq_cw seq_cw_o seq_cw 2k
 rseq_test_en seq_test_en_o seq_test_en 2k
 rseq_tx_even seq_tx_even_o seq_tx_even 2k
 rseq_tx_odd seq_tx_odd_o seq_tx_odd 2k
+rseq_col_hold seq_col_hold_o seq_col_hold 2k
 xld_mrst vdd vss seq_mrst mrst mrst_b line_driver
 xld_track0 vdd vss seq_track0 track0 track_b0 line_driver
 xld_track1 vdd vss seq_track1 track1 track_b1 line_driver
@@ -65,6 +67,7 @@ xld_cw vdd vss seq_cw cw cw_b line_driver
 xld_test_en vdd vss seq_test_en test_en test_en_b line_driver
 xld_tx_even vdd vss seq_tx_even tx_even tx_b_even line_driver
 xld_tx_odd vdd vss seq_tx_odd tx_odd tx_b_odd line_driver
+xld_col_hold vdd vss seq_col_hold colh colh_b line_driver
 * line wiring along the column
 cw_mrst mrst 0 30f
 cw_mrst_b mrst_b 0 30f
@@ -74,6 +77,8 @@ cw_tx_odd tx_odd 0 30f
 cw_tx_b_odd tx_b_odd 0 30f
 cw_cw cw 0 30f
 cw_cw_b cw_b 0 30f
+cw_colh colh 0 5f
+cw_colh_b colh_b 0 5f
 
 * a pixel that stands in for the drawn one (transfer gate, Cint and 41 fF of wiring on INT), set to
 * its level while the master resets and transferred with the read's TX
@@ -98,34 +103,52 @@ ccol col 0 108f
 ccol_vrst col vrst 54f
 ccol_tgate col tgate 10f
 
-xmaster vdd vss col vcol mout mrst mrst_b cw cw_b nb master
-xslave vdd vss mout vcol bus track0 track1 track_b0 track_b1 sel0 sel1 sel_b0 sel_b1 cs cs_b cw cw_b nb slave
+xmaster vdd vss col vcol mout mrst mrst_b cw cw_b nbm colh colh_b master
+xslave vdd vss mout vcol bus track0 track1 track_b0 track_b1 sel0 sel1 sel_b0 sel_b1 cs cs_b cw cw_b nbs slave
 cbus bus 0 0.6p
 * MOUT's wire from the master to the slave
 cmout mout 0 10f
 
 .control
 set num_threads=1
-save v(col) v(vcol) v(mout) v(bus) v(cw) v(nb) v(clk) v(tx_even)
+save v(col) v(vcol) v(mout) v(bus) v(cw) v(nbm) v(clk) v(tx_even) v(colh) v(track0) v(mrst)
+save v(xmaster.x) v(xmaster.g2) v(xmaster.vddo) v(xmaster.ns) v(xmaster.src)
 tran 0.5n 16.3u 0 2n
 
-* the first wake follows the operating point, the second the frame's 4.2 us of sleep
+* the first wake follows the operating point, the second the frame's 4.2 us of sleep; each window
+* runs from CW's rise, through the COL hold's release, to the start of clock 2, where TRACK joins
+* read 0's hold to MOUT, so it holds the master's wake and never a transfer or a hold's step
 meas tran wake1 when v(cw)=0.9 rise=1
 meas tran wake2 when v(cw)=0.9 rise=2
 meas tran sleep1 when v(cw)=0.9 fall=1
-let wake1_end = wake1 + 200n
-let wake2_end = wake2 + 200n
+meas tran wake1_end when v(track0)=0.9 rise=1 from=$&wake1
+meas tran wake2_end when v(track0)=0.9 rise=1 from=$&wake2
+meas tran release2 when v(colh)=0.9 fall=1 from=$&wake2
 let excursion = abs(v(col) - v(vcol))
 meas tran first_wake max excursion from=$&wake1 to=$&wake1_end
 meas tran col_wake max excursion from=$&wake2 to=$&wake2_end
 let col_first_wake_mv = 1e3 * first_wake
 let col_wake = 1e3 * col_wake
+let release_ns = 1e9 * (release2 - wake2)
+let window_ns = 1e9 * (wake2_end - wake2)
+print release_ns window_ns
+
+* printed only: COL through the hold's step in phase A of clock 2, and COL as the reset gate
+* opens for read 0's transfer
+meas tran transfer2 when v(tx_even)=0.9 rise=1 from=$&wake2
+meas tran col_swap max excursion from=$&wake2_end to=$&transfer2
+meas tran release_b when v(mrst)=0.9 fall=1 from=$&wake2_end
+let before_transfer = release_b - 1n
+meas tran col_before find excursion at=$&before_transfer
+let col_swap_mv = 1e3 * col_swap
+let col_transfer_mv = 1e3 * col_before
+print col_swap_mv col_transfer_mv
 let asleep_us = 1e6 * (wake2 - sleep1)
 
-* NB against its level just before the wake, over the clock after it
+* NBM against its level just before the wake, over the window
 let before = wake2 - 2n
-meas tran nb_before find v(nb) at=$&before
-let nb_step = abs(v(nb) - nb_before)
+meas tran nb_before find v(nbm) at=$&before
+let nb_step = abs(v(nbm) - nb_before)
 meas tran nb_kick max nb_step from=$&wake2 to=$&wake2_end
 let nb_kick_mv = 1e3 * nb_kick
 

@@ -29,14 +29,14 @@ vten_n ten_n_src 0 0
 rten_n ten_n_src test_en_n 1k
 vtenb_n tenb_n_src 0 {vdd}
 rtenb_n tenb_n_src test_en_b_n 1k
-xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n nb_n tgate_n vcl_n bias
+xbias_n vdd vss ibias_n itest_n vref test_en_n test_en_b_n pbq_n nb_n nbs_n tgate_n vcl_n bias
 
 * test mode: no detectors, ITEST mirrored into every pixel once the sequencer raises TEST_EN
 ibias_t 0 ibias_t 100n
 ribias_t ibias_t 0 100meg
 itest_t 0 itest_t {iph}
 ritest_t itest_t 0 100meg
-xbias_t vdd vss ibias_t itest_t vref test_en test_en_b pbq_t nb_t tgate_t vcl_t bias
+xbias_t vdd vss ibias_t itest_t vref test_en test_en_b pbq_t nb_t nbs_t tgate_t vcl_t bias
 
 * clock, reset and a test request held from the start, each through 1 kohm
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
@@ -53,7 +53,7 @@ ctreq test_req 0 20f
 * through line drivers as in the column, and VALID is only watched
 aclock [clk rst_n test_req] [clk_d rst_n_d test_req_d] seq_in
 .model seq_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
-aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid] seq
+aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid d_col_hold] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 * the reset lines arrive inverted and their bridge swaps its levels back, so the pixels start in reset
 aout_rst [d_rst0 d_rst4 d_rst8 d_rst12] [seq_rst1_o seq_rst2_o seq_rst3_o seq_rst4_o] seq_out_rst

@@ -6,9 +6,9 @@ xq1 VDD VSS DET1 DET5 DET9 DET13 COL VRST VREF TGATE RST_B1 RST_B5 RST_B9 RST_B1
 xq2 VDD VSS DET2 DET6 DET10 DET14 COL VRST VREF TGATE RST_B2 RST_B6 RST_B10 RST_B14 TX2 TX6 TX10 TX14 TX_B2 TX_B6 TX_B10 TX_B14 PBQ VCL quad
 xq3 VDD VSS DET3 DET7 DET11 DET15 COL VRST VREF TGATE RST_B3 RST_B7 RST_B11 RST_B15 TX3 TX7 TX11 TX15 TX_B3 TX_B7 TX_B11 TX_B15 PBQ VCL quad
 
-xmaster VDD VSS COL VCOL MOUT MRST MRST_B CW CW_B NB master
-xslave VDD VSS MOUT VCOL BUS TRACK0 TRACK1 TRACK_B0 TRACK_B1 SEL0 SEL1 SEL_B0 SEL_B1 CS CS_B CW CW_B NB slave
-xbias VDD VSS IBIAS ITEST VREF TEST_EN TEST_EN_B PBQ NB TGATE VCL bias
+xmaster VDD VSS COL VCOL MOUT MRST MRST_B CW CW_B NBM COLH COLH_B master
+xslave VDD VSS MOUT VCOL BUS TRACK0 TRACK1 TRACK_B0 TRACK_B1 SEL0 SEL1 SEL_B0 SEL_B1 CS CS_B CW CW_B NBS slave
+xbias VDD VSS IBIAS ITEST VREF TEST_EN TEST_EN_B PBQ NBM NBS TGATE VCL bias
 
 * line drivers
 xld_rst0 VDD VSS seq_rst0 RST0 RST_B0 line_driver
@@ -53,15 +53,19 @@ xld_cw VDD VSS seq_cw CW CW_B line_driver
 xld_test_en VDD VSS seq_test_en TEST_EN TEST_EN_B line_driver
 xld_frame VDD VSS seq_frame FRAME FRAME_B line_driver
 xld_valid VDD VSS seq_valid VALID VALID_B line_driver
+xld_col_hold VDD VSS seq_col_hold COLH COLH_B line_driver
 
 * estimated wire loads, about 0.12 fF/um: COL from the quads to the master, the quads' bias lines
-* along the 240 um of the column, NB and MOUT between the master, slave and bias block, and each
-* switch line along the column
+* along the 240 um of the column, NBM, NBS and MOUT between the master, slave and bias block, the
+* COL hold line inside the master, and each switch line along the column
 cw_col COL VSS 40f
 cw_pbq PBQ VSS 30f
 cw_vcl VCL VSS 30f
 cw_tgate TGATE VSS 30f
-cw_nb NB VSS 10f
+cw_nbm NBM VSS 10f
+cw_nbs NBS VSS 10f
+cw_colh COLH VSS 5f
+cw_colh_b COLH_B VSS 5f
 cw_mout MOUT VSS 10f
 cw_rst0 RST_B0 VSS 30f
 cw_rst1 RST_B1 VSS 30f
@@ -115,13 +119,13 @@ cw_tx_b15 TX_B15 VSS 30f
 * sequencer, cosimulated in Icarus; its output cells are stood in for by bridges with 1 ns edges
 aclock [CLK RST_N TEST_REQ] [clk_d rst_n_d test_req_d] seq_in
 .model seq_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
-aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid] seq
+aseq [test_req_d rst_n_d clk_d] [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15 d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid d_col_hold] seq
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 * the reset lines arrive inverted and their bridge swaps its levels back, because every cosimulated
 * output is 0 at the operating point and the pixels must start in reset, as the sequencer holds them
 aout_rst [d_rst0 d_rst1 d_rst2 d_rst3 d_rst4 d_rst5 d_rst6 d_rst7 d_rst8 d_rst9 d_rst10 d_rst11 d_rst12 d_rst13 d_rst14 d_rst15] [seq_rst0_o seq_rst1_o seq_rst2_o seq_rst3_o seq_rst4_o seq_rst5_o seq_rst6_o seq_rst7_o seq_rst8_o seq_rst9_o seq_rst10_o seq_rst11_o seq_rst12_o seq_rst13_o seq_rst14_o seq_rst15_o] seq_out_rst
 .model seq_out_rst dac_bridge (out_low={vdd} out_high=0 t_rise=1e-9 t_fall=1e-9)
-aout [d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid] [seq_tx0_o seq_tx1_o seq_tx2_o seq_tx3_o seq_tx4_o seq_tx5_o seq_tx6_o seq_tx7_o seq_tx8_o seq_tx9_o seq_tx10_o seq_tx11_o seq_tx12_o seq_tx13_o seq_tx14_o seq_tx15_o seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o seq_frame_o seq_valid_o] seq_out
+aout [d_tx0 d_tx1 d_tx2 d_tx3 d_tx4 d_tx5 d_tx6 d_tx7 d_tx8 d_tx9 d_tx10 d_tx11 d_tx12 d_tx13 d_tx14 d_tx15 d_mrst d_track0 d_track1 d_sel0 d_sel1 d_cs d_cw d_test_en d_frame d_valid d_col_hold] [seq_tx0_o seq_tx1_o seq_tx2_o seq_tx3_o seq_tx4_o seq_tx5_o seq_tx6_o seq_tx7_o seq_tx8_o seq_tx9_o seq_tx10_o seq_tx11_o seq_tx12_o seq_tx13_o seq_tx14_o seq_tx15_o seq_mrst_o seq_track0_o seq_track1_o seq_sel0_o seq_sel1_o seq_cs_o seq_cw_o seq_test_en_o seq_frame_o seq_valid_o seq_col_hold_o] seq_out
 .model seq_out dac_bridge (out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)
 * output resistance of the sequencer's cells
 rseq_rst0 seq_rst0_o seq_rst0 2k
@@ -166,4 +170,5 @@ rseq_cw seq_cw_o seq_cw 2k
 rseq_test_en seq_test_en_o seq_test_en 2k
 rseq_frame seq_frame_o seq_frame 2k
 rseq_valid seq_valid_o seq_valid 2k
+rseq_col_hold seq_col_hold_o seq_col_hold 2k
 .ends column

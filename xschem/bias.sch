@@ -19,17 +19,17 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PD}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpn L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpn L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 920 30 0 0 {name=l60 lab=NB}
+C {lab_pin.sym} 920 30 0 0 {name=l60 lab=NBM}
 C {lab_pin.sym} 880 0 0 0 {name=l61 lab=PD}
 C {lab_pin.sym} 920 0 0 0 {name=l62 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=NB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=NBM}
 C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l65 lab=NB}
+C {lab_pin.sym} 1180 0 0 0 {name=l65 lab=NBM}
 C {lab_pin.sym} 1220 0 0 0 {name=l66 lab=VSS}
-T {bias units, 100 nA each} -40 60 0 0 0.2 0.2 {}
+T {bias units, 100 nA each; NBM and NBS each carry half a unit into a half-width diode} -40 60 0 0 0.2 0.2 {}
 T {separate NB diode, takes the kicks of the master and slave when CW switches} 860 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mrf L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l67 lab=PD}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 320 770 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 320 830 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 280 800 0 0 {name=l19 lab=PBQ}
 C {lab_pin.sym} 320 800 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mcnb L=10 W=30 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mcnb L=10 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 620 830 0 0 {name=l72 lab=VSS}
-C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NB}
+C {lab_pin.sym} 580 800 0 0 {name=l73 lab=NBM}
 C {lab_pin.sym} 620 800 0 0 {name=l74 lab=VSS}
-T {decoupling, about 0.6 pF on IBIAS, 1 pF on PBQ, and 1.8 pF on NB, which halves the kick of the master's and slave's tail switches at wake} -40 860 0 0 0.2 0.2 {}
+T {decoupling, about 0.6 pF on IBIAS, 1 pF on PBQ, 1.2 pF on NBM and 0.6 pF on NBS, which halve the kick of the tail switches at wake} -40 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mta L=4 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {three bias units, so the regulator slews the TGATE line in a few microseconds} -40 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l21 lab=VDD}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2080 400 0 0 {name=l90 lab=VCL}
 C {lab_pin.sym} 2120 400 0 0 {name=l91 lab=VSS}
 T {decoupling, about 0.35 pF on VCL} 2060 460 0 0 0.2 0.2 {}
 C {capa.sym} 0 1900 0 0 {name=Cw_nb m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1870 0 0 {name=lw0a lab=NB}
+C {lab_pin.sym} 0 1870 0 0 {name=lw0a lab=NBM}
 C {lab_pin.sym} 0 1930 0 0 {name=lw0b lab=VSS}
 C {capa.sym} 200 1900 0 0 {name=Cw_pbq m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 1870 0 0 {name=lw1a lab=PBQ}
@@ -142,6 +142,25 @@ C {capa.sym} 800 1900 0 0 {name=Cw_pd m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 800 1870 0 0 {name=lw4a lab=PD}
 C {lab_pin.sym} 800 1930 0 0 {name=lw4b lab=VSS}
 T {estimated wire loads until the bias block is drawn, about 0.1 fF/um of metal over each net's runs in the block} -120 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Mps L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l1099 lab=VDD}
+C {lab_pin.sym} -20 -900 0 0 {name=l1100 lab=PD}
+C {lab_pin.sym} 20 -870 0 0 {name=l1101 lab=NBS}
+C {lab_pin.sym} 20 -900 0 0 {name=l1102 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=Mns L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -930 0 0 {name=l1103 lab=NBS}
+C {lab_pin.sym} 280 -900 0 0 {name=l1104 lab=NBS}
+C {lab_pin.sym} 320 -870 0 0 {name=l1105 lab=VSS}
+C {lab_pin.sym} 320 -900 0 0 {name=l1106 lab=VSS}
+T {the slave's own line: 50 nA into a half-width diode gives the unit gate voltage, and the master's tail switches do not kick it} 180 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=Mcns L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -930 0 0 {name=l1107 lab=VSS}
+C {lab_pin.sym} 580 -900 0 0 {name=l1108 lab=NBS}
+C {lab_pin.sym} 620 -870 0 0 {name=l1109 lab=VSS}
+C {lab_pin.sym} 620 -900 0 0 {name=l1110 lab=VSS}
+C {capa.sym} 900 -900 0 0 {name=Cw_nbs m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 -930 0 0 {name=l1111 lab=NBS}
+C {lab_pin.sym} 900 -870 0 0 {name=l1112 lab=VSS}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=IBIAS}
@@ -150,6 +169,7 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=VREF}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=TEST_EN}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=TEST_EN_B}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=PBQ}
-C {opin.sym} -400 -440 0 0 {name=p10 lab=NB}
+C {opin.sym} -400 -440 0 0 {name=p10 lab=NBM}
+C {opin.sym} -400 -380 0 0 {name=p12 lab=NBS}
 C {opin.sym} -400 -420 0 0 {name=p9 lab=TGATE}
 C {opin.sym} -400 -400 0 0 {name=p11 lab=VCL}

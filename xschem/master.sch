@@ -150,25 +150,25 @@ C {capa.sym} 1200 1200 0 0 {name=Cw_vq m=1 value=2f footprint=1206 device="ceram
 C {lab_pin.sym} 1200 1170 0 0 {name=lw6a lab=VQ}
 C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
 T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_col L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_col L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l108 lab=COL}
 C {lab_pin.sym} 880 900 0 0 {name=l109 lab=COLH}
 C {lab_pin.sym} 920 930 0 0 {name=l110 lab=VCOL}
 C {lab_pin.sym} 920 900 0 0 {name=l111 lab=VSS}
 T {holds COL at VCOL while the master sleeps, and lets go once its reset loop has settled} 780 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mhold_colp L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mhold_colp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l112 lab=VCOL}
 C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=COLH_B}
 C {lab_pin.sym} 1220 930 0 0 {name=l114 lab=COL}
 C {lab_pin.sym} 1220 900 0 0 {name=l115 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mcas_x L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 0 {name=l1126 lab=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l1126 lab=XC}
 C {lab_pin.sym} 280 -300 0 0 {name=l1127 lab=VCAS}
 C {lab_pin.sym} 320 -270 0 0 {name=l1128 lab=NCX}
 C {lab_pin.sym} 320 -300 0 0 {name=l1129 lab=VSS}
 T {Cc returns through this cascode's source, so the output stage's pole moves out and no zero is needed} 180 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mcas_d L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l1130 lab=D}
+C {lab_pin.sym} 620 -330 0 0 {name=l1130 lab=DC}
 C {lab_pin.sym} 580 -300 0 0 {name=l1131 lab=VCAS}
 C {lab_pin.sym} 620 -270 0 0 {name=l1132 lab=NCD}
 C {lab_pin.sym} 620 -300 0 0 {name=l1133 lab=VSS}
@@ -210,6 +210,17 @@ C {lab_pin.sym} 1600 1230 0 0 {name=l1138 lab=VSS}
 C {capa.sym} 1800 1200 0 0 {name=Cw_vcas m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 1170 0 0 {name=l1139 lab=VCAS}
 C {lab_pin.sym} 1800 1230 0 0 {name=l1140 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -300 0 0 {name=Mcw_x L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 0 {name=l1141 lab=X}
+C {lab_pin.sym} 2080 -300 0 0 {name=l1142 lab=CW}
+C {lab_pin.sym} 2120 -270 0 0 {name=l1143 lab=XC}
+C {lab_pin.sym} 2120 -300 0 0 {name=l1144 lab=VSS}
+T {cuts X from the cascode in sleep, so X floats near its working level} 1980 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=Mcw_d L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 0 {name=l1145 lab=D}
+C {lab_pin.sym} 2380 -300 0 0 {name=l1146 lab=CW}
+C {lab_pin.sym} 2420 -270 0 0 {name=l1147 lab=DC}
+C {lab_pin.sym} 2420 -300 0 0 {name=l1148 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
