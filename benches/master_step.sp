@@ -14,6 +14,9 @@ rcol vcol_src vcol 100
 ibias vdd nb 100n
 rbias vdd nb 100meg
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* and a PMOS unit, as the bias block gives the quads on PBQ
+ipbq pbq 0 100n
+xpbq pbq pbq vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase A to 100 ns, then phase B to 400 ns; every switch closes 2 ns after its partner opens
 vmrst mrst_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
@@ -27,6 +30,9 @@ vpreh preh_src 0 pwl(0 {vdd} 2n {vdd} 3n 0)
 vprehb prehb_src 0 pwl(0 0 2n 0 3n {vdd})
 vtrk trk_src 0 pwl(0 0 4n 0 5n {vdd})
 vtrkb trkb_src 0 pwl(0 {vdd} 4n {vdd} 5n 0)
+* the COL hold lets go before the hold joins MOUT, as it does a clock before read 0
+vcolh colh_src 0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vcolhb colhb_src 0 pwl(0 0 1n 0 2n {vdd})
 rmrst mrst_src mrst 1k
 rmrstb mrstb_src mrstb 1k
 rpre pre_src pre 1k
@@ -37,6 +43,8 @@ rpreh preh_src preh 1k
 rprehb prehb_src prehb 1k
 rtrk trk_src trk 1k
 rtrkb trkb_src trkb 1k
+rcolh colh_src colh 1k
+rcolhb colhb_src colhb 1k
 von on_src 0 {vdd}
 ron on_src on 1k
 voff off_src 0 0
@@ -44,8 +52,8 @@ roff off_src off 1k
 
 * the master with a pixel that stands in for the drawn one (its transfer gate, Cint and 41 fF of
 * wiring on INT), precharged to vint, and a hold capacitor precharged to the opposite read
-.subckt transfer VDD VCOL NB MRST MRSTB PRE PREB PREH PREHB TX TXB TRK TRKB ON OFF MOUT INT vint=1 vold=1
-xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB OFF ON master
+.subckt transfer VDD VCOL NB PBQ MRST MRSTB PRE PREB PREH PREHB TX TXB TRK TRKB COLH COLHB ON OFF MOUT INT vint=1 vold=1
+xm VDD 0 COL VCOL MOUT MRST MRSTB ON OFF NB COLH COLHB PBQ master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccol COL 0 165f
@@ -72,11 +80,11 @@ xbot_p VCOL OFF bot VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0
 vmaster_top vdd_top 0 {vdd}
 vmaster_mid vdd_mid 0 {vdd}
 vmaster_dim vdd_dim 0 {vdd}
-xtop vdd_top vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_top int_top transfer vint={int_top}
+xtop vdd_top vcol nb pbq mrst mrstb pre preb preh prehb tx txb trk trkb colh colhb on off mout_top int_top transfer vint={int_top}
 + vold={2 * vcol - int_dim}
-xmid vdd_mid vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_mid int_mid transfer vint={int_mid}
+xmid vdd_mid vcol nb pbq mrst mrstb pre preb preh prehb tx txb trk trkb colh colhb on off mout_mid int_mid transfer vint={int_mid}
 + vold={2 * vcol - int_dim}
-xdim vdd_dim vcol nb mrst mrstb pre preb preh prehb tx txb trk trkb on off mout_dim int_dim transfer vint={int_dim}
+xdim vdd_dim vcol nb pbq mrst mrstb pre preb preh prehb tx txb trk trkb colh colhb on off mout_dim int_dim transfer vint={int_dim}
 + vold={2 * vcol - int_top}
 
 .control

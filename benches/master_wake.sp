@@ -103,7 +103,9 @@ ccol col 0 108f
 ccol_vrst col vrst 54f
 ccol_tgate col tgate 10f
 
-xmaster vdd vss col vcol mout mrst mrst_b cw cw_b nbm colh colh_b master
+* the master on its own supply, so its current awake and asleep can be read
+vmaster vdd_master 0 {vdd}
+xmaster vdd_master vss col vcol mout mrst mrst_b cw cw_b nbm colh colh_b pbq master
 xslave vdd vss mout vcol bus track0 track1 track_b0 track_b1 sel0 sel1 sel_b0 sel_b1 cs cs_b cw cw_b nbs slave
 cbus bus 0 0.6p
 * MOUT's wire from the master to the slave
@@ -111,7 +113,7 @@ cmout mout 0 10f
 
 .control
 set num_threads=1
-save v(col) v(vcol) v(mout) v(bus) v(cw) v(nbm) v(clk) v(tx_even) v(colh) v(track0) v(mrst)
+save v(col) v(vcol) v(mout) v(bus) v(cw) v(nbm) v(clk) v(tx_even) v(colh) v(track0) v(mrst) i(vmaster)
 save v(xmaster.x) v(xmaster.g2) v(xmaster.vddo) v(xmaster.ns) v(xmaster.src)
 tran 0.5n 16.3u 0 2n
 
@@ -144,6 +146,14 @@ let col_swap_mv = 1e3 * col_swap
 let col_transfer_mv = 1e3 * col_before
 print col_swap_mv col_transfer_mv
 let asleep_us = 1e6 * (wake2 - sleep1)
+
+* the master's supply current, awake over the second frame's CW and asleep before it
+meas tran sleep2 when v(cw)=0.9 fall=2
+meas tran master_awake avg i(vmaster) from=$&wake2 to=$&sleep2
+meas tran master_asleep avg i(vmaster) from=$&sleep1 to=$&wake2
+let master_awake_ua = -1e6 * master_awake
+let master_asleep_ua = -1e6 * master_asleep
+print master_awake_ua master_asleep_ua
 
 * NBM against its level just before the wake, over the window
 let before = wake2 - 2n

@@ -6,7 +6,7 @@ xq1 VDD VSS DET1 DET5 DET9 DET13 COL VRST VREF TGATE RST_B1 RST_B5 RST_B9 RST_B1
 xq2 VDD VSS DET2 DET6 DET10 DET14 COL VRST VREF TGATE RST_B2 RST_B6 RST_B10 RST_B14 TX2 TX6 TX10 TX14 TX_B2 TX_B6 TX_B10 TX_B14 PBQ VCL quad
 xq3 VDD VSS DET3 DET7 DET11 DET15 COL VRST VREF TGATE RST_B3 RST_B7 RST_B11 RST_B15 TX3 TX7 TX11 TX15 TX_B3 TX_B7 TX_B11 TX_B15 PBQ VCL quad
 
-xmaster VDD VSS COL VCOL MOUT MRST MRST_B CW CW_B NBM COLH COLH_B master
+xmaster VDD VSS COL VCOL MOUT MRST MRST_B CW CW_B NBM COLH COLH_B PBQ master
 xslave VDD VSS MOUT VCOL BUS TRACK0 TRACK1 TRACK_B0 TRACK_B1 SEL0 SEL1 SEL_B0 SEL_B1 CS CS_B CW CW_B NBS slave
 xbias VDD VSS IBIAS ITEST VREF TEST_EN TEST_EN_B PBQ NBM NBS TGATE VCL bias
 

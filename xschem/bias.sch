@@ -19,17 +19,17 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PD}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpn L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mpn L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l60 lab=NBM}
 C {lab_pin.sym} 880 0 0 0 {name=l61 lab=PD}
 C {lab_pin.sym} 920 0 0 0 {name=l62 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mnb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l63 lab=NBM}
 C {lab_pin.sym} 1220 30 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l65 lab=NBM}
 C {lab_pin.sym} 1220 0 0 0 {name=l66 lab=VSS}
-T {bias units, 100 nA each; NBM and NBS each carry half a unit into a half-width diode} -40 60 0 0 0.2 0.2 {}
+T {bias units, 100 nA each} -40 60 0 0 0.2 0.2 {}
 T {separate NB diode, takes the kicks of the master and slave when CW switches} 860 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mrf L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l67 lab=PD}
@@ -142,17 +142,17 @@ C {capa.sym} 800 1900 0 0 {name=Cw_pd m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 800 1870 0 0 {name=lw4a lab=PD}
 C {lab_pin.sym} 800 1930 0 0 {name=lw4b lab=VSS}
 T {estimated wire loads until the bias block is drawn, about 0.1 fF/um of metal over each net's runs in the block} -120 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Mps L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Mps L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l1099 lab=VDD}
 C {lab_pin.sym} -20 -900 0 0 {name=l1100 lab=PD}
 C {lab_pin.sym} 20 -870 0 0 {name=l1101 lab=NBS}
 C {lab_pin.sym} 20 -900 0 0 {name=l1102 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=Mns L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=Mns L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -930 0 0 {name=l1103 lab=NBS}
 C {lab_pin.sym} 280 -900 0 0 {name=l1104 lab=NBS}
 C {lab_pin.sym} 320 -870 0 0 {name=l1105 lab=VSS}
 C {lab_pin.sym} 320 -900 0 0 {name=l1106 lab=VSS}
-T {the slave's own line: 50 nA into a half-width diode gives the unit gate voltage, and the master's tail switches do not kick it} 180 -840 0 0 0.2 0.2 {}
+T {the slave's own unit diode, so the master's tail switches do not kick the slave's bias} 180 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=Mcns L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 0 {name=l1107 lab=VSS}
 C {lab_pin.sym} 580 -900 0 0 {name=l1108 lab=NBS}

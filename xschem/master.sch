@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
@@ -53,23 +53,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cq W=7 L=7 MF=1 model=cap_mim_
 C {lab_pin.sym} 0 270 0 0 {name=l33 lab=G2}
 C {lab_pin.sym} 0 330 0 0 {name=l34 lab=X}
 T {about 0.1 pF} -120 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=Mbias_sink L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l35 lab=QP}
-C {lab_pin.sym} 280 300 0 0 {name=l36 lab=NB}
-C {lab_pin.sym} 320 330 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 320 300 0 0 {name=l38 lab=VSS}
-T {100 nA from NB; with the VQ branch, the only current in sleep} 180 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mbias_diode L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 880 300 0 0 {name=l44 lab=QP}
-C {lab_pin.sym} 920 330 0 0 {name=l45 lab=QP}
-C {lab_pin.sym} 920 300 0 0 {name=l46 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mbias_mirror L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mbias_mirror L=3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=QP}
+C {lab_pin.sym} 1180 300 0 0 {name=l48 lab=PBQ}
 C {lab_pin.sym} 1220 330 0 0 {name=l49 lab=VCAS}
 C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VDD}
-T {feeds the VCAS and VQ stack; on in sleep too, so G2's refresh level and the cascode gates are ready at wake} 1080 360 0 0 0.2 0.2 {}
+T {one PMOS unit from the quads' PBQ line feeds the VCAS and VQ stack; on in sleep too, so G2's refresh level and the cascode gates are ready at wake} 1080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mqbias L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=VQ}
 C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=VQ}
@@ -78,15 +67,9 @@ C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mrefresh L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l55 lab=G2}
 C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=MRST}
-C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=VQ}
+C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=GR}
 C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=VSS}
 T {refreshes G2 in every reset} 1680 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=Mdc L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l59 lab=G2}
-C {lab_pin.sym} 2080 300 0 0 {name=l60 lab=VSS}
-C {lab_pin.sym} 2120 330 0 0 {name=l61 lab=VQ}
-C {lab_pin.sym} 2120 300 0 0 {name=l62 lab=VSS}
-T {always off, sets the DC level of G2 by leakage only} 1980 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mcw_out L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l63 lab=NS}
 C {lab_pin.sym} -20 600 0 0 {name=l64 lab=CW}
@@ -117,13 +100,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Ca W=17.8 L=17.8 MF=1 model=ca
 C {lab_pin.sym} 0 870 0 0 {name=l91 lab=COL}
 C {lab_pin.sym} 0 930 0 0 {name=l92 lab=MOUT}
 T {the drawn pixel's INT: Cint, about 41 fF of wiring and 2 fF of junctions} -120 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Mrst_n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l93 lab=COL}
 C {lab_pin.sym} 280 900 0 0 {name=l94 lab=MRST}
 C {lab_pin.sym} 320 930 0 0 {name=l95 lab=MOUT}
 C {lab_pin.sym} 320 900 0 0 {name=l96 lab=VSS}
-T {wide low-Vt reset gate, so it adds little phase to the reset loop} 180 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mrst_p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt reset gate; since the COL hold no longer fights it, one unit is enough} 180 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Mrst_p L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l97 lab=MOUT}
 C {lab_pin.sym} 580 900 0 0 {name=l98 lab=MRST_B}
 C {lab_pin.sym} 620 930 0 0 {name=l99 lab=COL}
@@ -150,13 +133,13 @@ C {capa.sym} 1200 1200 0 0 {name=Cw_vq m=1 value=2f footprint=1206 device="ceram
 C {lab_pin.sym} 1200 1170 0 0 {name=lw6a lab=VQ}
 C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
 T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=Mhold_col L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=Mhold_col L=0.35 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l108 lab=COL}
 C {lab_pin.sym} 880 900 0 0 {name=l109 lab=COLH}
 C {lab_pin.sym} 920 930 0 0 {name=l110 lab=VCOL}
 C {lab_pin.sym} 920 900 0 0 {name=l111 lab=VSS}
-T {holds COL at VCOL while the master sleeps, and lets go once its reset loop has settled} 780 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=Mhold_colp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {holds COL at VCOL while the master sleeps and lets go a clock after it wakes; low Vt and eight times the reset gate, so the output stage's kick at wake divides down on COL even at 1.62 V} 780 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mhold_colp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l112 lab=VCOL}
 C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=COLH_B}
 C {lab_pin.sym} 1220 930 0 0 {name=l114 lab=COL}
@@ -221,6 +204,16 @@ C {lab_pin.sym} 2420 -330 0 0 {name=l1145 lab=D}
 C {lab_pin.sym} 2380 -300 0 0 {name=l1146 lab=CW}
 C {lab_pin.sym} 2420 -270 0 0 {name=l1147 lab=DC}
 C {lab_pin.sym} 2420 -300 0 0 {name=l1148 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -900 0 0 {name=Rq L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -930 0 0 {name=l1149 lab=GR}
+C {lab_pin.sym} 900 -870 0 0 {name=l1150 lab=VQ}
+C {lab_pin.sym} 880 -900 0 0 {name=l1151 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=Mcvq L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 0 {name=l1152 lab=VSS}
+C {lab_pin.sym} -20 -900 0 0 {name=l1153 lab=VQ}
+C {lab_pin.sym} 20 -870 0 0 {name=l1154 lab=VSS}
+C {lab_pin.sym} 20 -900 0 0 {name=l1155 lab=VSS}
+T {keeps VQ still while each reset refreshes G2} -120 -840 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
@@ -233,3 +226,4 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=CW_B}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=NB}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=COLH}
 C {ipin.sym} -400 -180 0 0 {name=p12 lab=COLH_B}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=PBQ}
