@@ -195,7 +195,8 @@ clock after CW rises (master_wake, schematic master, slave and bias).
 
 The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
 inverting input stays at VCOL. It sleeps with the master and is in reset, a follower of VCOL,
-until CS closes in clock 2.
+until CS closes in clock 2. While CW is low, switches stop its tail and boosters and open the
+refresh paths of the booster gates, which keep their working levels through the sleep.
 
 Performance
 -----------

@@ -4,27 +4,28 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=2 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {10 x 100 nA from NB} -120 60 0 0 0.2 0.2 {}
+T {7 x 100 nA from NB, the least for settling at ss} -120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcw_tail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CW}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=NT}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Min_p L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=DB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VCOL}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SRC}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=1 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=DA}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+T {3 units each, in weak inversion for gm at the lower tail} 480 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mload_a L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=DA}
@@ -75,9 +76,9 @@ C {lab_pin.sym} 1220 300 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=Mrefresh_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l51 lab=GN}
 C {lab_pin.sym} 1480 300 0 0 {name=l52 lab=CS_B}
-C {lab_pin.sym} 1520 330 0 0 {name=l53 lab=DN}
+C {lab_pin.sym} 1520 330 0 0 {name=l53 lab=REFRESH_N}
 C {lab_pin.sym} 1520 300 0 0 {name=l54 lab=VSS}
-T {sets GN to DN while the bus is off} 1380 360 0 0 0.2 0.2 {}
+T {sets GN to DN while awake with the bus off} 1380 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cboost_p W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 270 0 0 {name=l55 lab=GP}
 C {lab_pin.sym} 1800 330 0 0 {name=l56 lab=INN}
@@ -94,11 +95,11 @@ C {lab_pin.sym} -20 600 0 0 {name=l62 lab=CW_B}
 C {lab_pin.sym} 20 630 0 0 {name=l63 lab=PS}
 C {lab_pin.sym} 20 600 0 0 {name=l64 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=Mrefresh_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l65 lab=DB}
+C {lab_pin.sym} 320 570 0 0 {name=l65 lab=REFRESH_P}
 C {lab_pin.sym} 280 600 0 0 {name=l66 lab=CS}
 C {lab_pin.sym} 320 630 0 0 {name=l67 lab=GP}
 C {lab_pin.sym} 320 600 0 0 {name=l68 lab=VDD}
-T {sets GP to DB while the bus is off} 180 660 0 0 0.2 0.2 {}
+T {sets GP to DB while awake with the bus off} 180 660 0 0 0.2 0.2 {}
 C {vsource.sym} 600 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 600 570 0 0 {name=l69 lab=SOUT}
 C {lab_pin.sym} 600 630 0 0 {name=l70 lab=OUT}
@@ -228,9 +229,26 @@ T {cascode on VCOL, so the bus never reaches GP} 480 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=Mrefresh_pn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l163 lab=GP}
 C {lab_pin.sym} 880 1500 0 0 {name=l164 lab=CS_B}
-C {lab_pin.sym} 920 1530 0 0 {name=l165 lab=DB}
+C {lab_pin.sym} 920 1530 0 0 {name=l165 lab=REFRESH_P}
 C {lab_pin.sym} 920 1500 0 0 {name=l166 lab=VSS}
 T {DB drops to about 0.5 V at ss, too low for Mrefresh_p alone} 780 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mcw_refresh_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l167 lab=REFRESH_N}
+C {lab_pin.sym} 1180 1500 0 0 {name=l168 lab=CW}
+C {lab_pin.sym} 1220 1530 0 0 {name=l169 lab=DN}
+C {lab_pin.sym} 1220 1500 0 0 {name=l170 lab=VSS}
+T {opens in sleep, so GN keeps its level while DN falls} 1080 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=Mcw_refresh_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1470 0 0 {name=l171 lab=DB}
+C {lab_pin.sym} 1480 1500 0 0 {name=l172 lab=CW_B}
+C {lab_pin.sym} 1520 1530 0 0 {name=l173 lab=REFRESH_P}
+C {lab_pin.sym} 1520 1500 0 0 {name=l174 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=Mcw_refresh_pn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 0 {name=l175 lab=REFRESH_P}
+C {lab_pin.sym} 1780 1500 0 0 {name=l176 lab=CW}
+C {lab_pin.sym} 1820 1530 0 0 {name=l177 lab=DB}
+C {lab_pin.sym} 1820 1500 0 0 {name=l178 lab=VSS}
+T {opens in sleep, so GP keeps its level while DB rises} 1680 1560 0 0 0.2 0.2 {}
 C {capa.sym} 0 1800 0 0 {name=Cw_inn m=1 value=4f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1770 0 0 {name=lw0a lab=INN}
 C {lab_pin.sym} 0 1830 0 0 {name=lw0b lab=VSS}
