@@ -577,3 +577,57 @@ The column at a crossing
 The whole column was run once at ff, 1.62 V, 70 C with high resistors and capacitors, a crossing
 that no CI corner holds (``make column_crossing``, extracted quads). It read 0.97% read error,
 0.20% nonlinearity, 1.83 mV on reads 0 and 1 and 0.959 uW a pixel, all within the rows.
+
+Slave current
+-------------
+
+The slave drew 3.66 uA while awake at tt and 3.84 uA at ff_hot, 3.10 uW and 3.71 uW a column
+(``make power``, and the same copy of the column at ff_hot), against a share of 2.6 uW at tt and
+3.0 uW at ff_hot. Its tail of ten bias units set every branch, as the table below gives (slave_wake
+between 300 and 390 ns, with the devices' currents saved). The boosters give the most gm for their
+current, because one idle current serves both of them, while the gm of the mirror path costs the
+tail, the fold and the output mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch, awake at tt (uA)
+     - Ten tail units
+     - Seven tail units
+   * - Tail, both input branches
+     - 1.08
+     - 0.76
+   * - Fold (Mfold into Mdiode_n)
+     - 0.55
+     - 0.39
+   * - Output mirror (Mout_p into Mout_n)
+     - 1.05
+     - 0.74
+   * - Boosters at idle (Mboost_p into Mboost_n)
+     - 0.98
+     - 0.71
+   * - Total
+     - 3.66
+     - 2.60
+
+A tail of seven units settled within the row once the input pair had three units a side, which
+keeps the pair in weak inversion, but then woke in 100 to 171 ns, little inside the 200 ns row. In
+sleep DN fell to about 0.32 V and DB rose to about 0.99 V (ss_hot), and the booster gates followed
+them through the refresh switches. At wake the fold and the input branches had to bring the 0.1 pF
+booster capacitors back with a few hundred nanoamperes. A switch on CW now stands in each refresh
+path (Mcw_refresh_n, and Mcw_refresh_p with Mcw_refresh_pn), so the booster gates keep their
+levels through the sleep and only DN and DB themselves move at wake.
+
+The slave now draws 2.60 uA while awake at tt and 2.72 uA at ff_hot, 2.26 uW and 2.70 uW a column.
+It settles in 128 to 140 ns at the four corners and in 117 to 149 ns at the crossings
+(ss_cold_lowcap the slowest), wakes in 41 to 68 ns and draws 2.4 to 3.0 nA asleep, and its phase
+margin is 79.6 to 80.5 degrees. memory_mv reads 0.10 to 0.46 mV at the corners and 0.19 to
+0.84 mV at the crossings, where ff_hot_lowv read 1.42 mV before, and the span error at the top of
+the range is 3.83 mV at worst (ff_hot_lowv). The slowest step is the rise to 1.44 V at ss, where
+the PMOS booster has little headroom under its cascode.
+
+In the copy of the column that ``make power`` runs, the change moved first_read_mv from 0.80 to
+1.11 mV at tt and from 2.86 to 3.11 mV at ff_hot. Reads 1 and 3 moved most, the later reads by
+about 0.2 mV either way. With the slave on an NB line of its own in the column bench (an ideal
+100 nA into a unit diode, with an NMOS capacitor as large as the bias block's), first_read_mv at
+ff_hot read 4.27 mV before the change and 4.41 mV after it.
