@@ -135,13 +135,13 @@ C {lab_pin.sym} 1200 1230 0 0 {name=lw6b lab=VSS}
 T {estimated wire loads until the master is drawn, about 0.1 fF/um of metal over each net's runs in a 60 um wide block} -120 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 900 0 0 {name=Mhold_col L=0.35 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l108 lab=COL}
-C {lab_pin.sym} 880 900 0 0 {name=l109 lab=COLH}
+C {lab_pin.sym} 880 900 0 0 {name=l109 lab=HG}
 C {lab_pin.sym} 920 930 0 0 {name=l110 lab=VCOL}
 C {lab_pin.sym} 920 900 0 0 {name=l111 lab=VSS}
 T {holds COL at VCOL while the master sleeps and lets go a clock after it wakes; low Vt and eight times the reset gate, so the output stage's kick at wake divides down on COL even at 1.62 V} 780 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mhold_colp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l112 lab=VCOL}
-C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=COLH_B}
+C {lab_pin.sym} 1180 900 0 0 {name=l113 lab=HG_B}
 C {lab_pin.sym} 1220 930 0 0 {name=l114 lab=COL}
 C {lab_pin.sym} 1220 900 0 0 {name=l115 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mcas_x L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -214,6 +214,15 @@ C {lab_pin.sym} -20 -900 0 0 {name=l1153 lab=VQ}
 C {lab_pin.sym} 20 -870 0 0 {name=l1154 lab=VSS}
 C {lab_pin.sym} 20 -900 0 0 {name=l1155 lab=VSS}
 T {keeps VQ still while each reset refreshes G2} -120 -840 0 0 0.2 0.2 {}
+T {slow the hold's gate edges to about 10 ns, so the master's reset loop takes the hold's charge as it lets go} 1680 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -900 0 0 {name=Rh L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -930 0 0 {name=l1144 lab=COLH}
+C {lab_pin.sym} 1800 -870 0 0 {name=l1145 lab=HG}
+C {lab_pin.sym} 1780 -900 0 0 {name=l1146 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 -900 0 0 {name=Rh_b L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -930 0 0 {name=l1147 lab=COLH_B}
+C {lab_pin.sym} 2100 -870 0 0 {name=l1148 lab=HG_B}
+C {lab_pin.sym} 2080 -900 0 0 {name=l1149 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
