@@ -23,18 +23,29 @@ meas tran out_b_rise when v(out_b)=$&half rise=2
 meas tran out_b_fall when v(out_b)=$&half fall=2
 meas tran charge integ i(vdd) from=210n to=410n
 meas tran idle avg i(vdd) from=380n to=415n
+meas tran idle_high avg i(vdd) from=280n to=315n
+meas tran out_high min v(out) from=280n to=315n
+meas tran out_b_low max v(out_b) from=280n to=315n
+meas tran out_low max v(out) from=380n to=415n
+meas tran out_b_high min v(out_b) from=380n to=415n
 
 let closing = (out_rise - in_rise) * 1e9
 let opening = (out_fall - in_fall) * 1e9
 let bbm = closing - opening
 let skew = max(abs(out_rise - out_b_fall), abs(out_fall - out_b_rise)) * 1e12
 let energy = -charge * supply * 1e15
-let leakage = -idle * 1e9
+let leakage_low = -idle * 1e9
+let leakage_high = -idle_high * 1e9
+let leakage = max(leakage_low, leakage_high)
+let rail = max(max(supply - out_high, out_b_low), max(out_low, supply - out_b_high)) * 1e3
 echo "closing_ns = $&closing"
 echo "opening_ns = $&opening"
 echo "bbm_ns = $&bbm"
 echo "skew_ps = $&skew"
 echo "energy_fj = $&energy"
+echo "leakage_low_na = $&leakage_low"
+echo "leakage_high_na = $&leakage_high"
 echo "leakage_na = $&leakage"
+echo "rail_mv = $&rail"
 .endc
 .end

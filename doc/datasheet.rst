@@ -415,22 +415,28 @@ design was held to.
      - 81.5
    * - Line driver break-before-make (ns)
      - at least 1
-     - 2.47
-     - 3.98
-     - 4.00
-     - 1.86
+     - 2.16
+     - 3.92
+     - 3.60
+     - 1.36
    * - Line driver output skew (ps)
      - 
-     - 21
+     - 10
      - 53
-     - 43
-     - 21
+     - 39
+     - 19
    * - Line driver energy per cycle with 50 fF on each output (fJ)
      - 
-     - 431
-     - 344
-     - 347
-     - 563
+     - 397
+     - 319
+     - 321
+     - 492
+   * - Line driver leakage, worse of IN high and IN low (nA)
+     - 4 or less
+     - 0.05
+     - 0.02
+     - 0.03
+     - 0.39
 
 At ss_cold the master is still 3.5 mV from its final level when phase B ends. The master's
 benches load COL with 165 fF, as the column does.

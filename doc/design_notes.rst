@@ -347,10 +347,10 @@ at ff_hot_lowv; nothing else failed.
      - 54.9
      - 60.3
    * - Line driver break-before-make (ns)
-     - 3.98
-     - 3.39
+     - 3.92
      - 2.96
-     - 2.13
+     - 2.29
+     - 2.06
 
 Mismatch beyond CI
 ------------------
@@ -577,3 +577,65 @@ The column at a crossing
 The whole column was run once at ff, 1.62 V, 70 C with high resistors and capacitors, a crossing
 that no CI corner holds (``make column_crossing``, extracted quads). It read 0.97% read error,
 0.20% nonlinearity, 1.83 mV on reads 0 and 1 and 0.959 uW a pixel, all within the rows.
+
+Line driver leakage at ff_hot
+-----------------------------
+
+The 42 line drivers drew 2.30 uW a column at tt and 5.86 uW at ff_hot (the column_power bench at
+each corner), and most of the rise at ff_hot was leakage. At ff, 1.98 V and 70 C the kit's
+pfet_01v8 at L = 0.15 um leaks 29 nA for W = 1 um and 2 nA for W = 0.42 um, against 0.03 nA for a
+pfet_01v8_hvt of 1 um. Each driver held one of its 1 um output PMOS off in either state, so the
+line driver bench read 32 nA with IN low and 37 nA with IN high. The bench now prints both and
+takes the worse as leakage_na. The nfet_01v8 leaks under 0.03 nA at L = 0.15 um at that corner, so
+the NMOS keep their length.
+
+Every PMOS of the driver is now hvt. The output PMOS are drawn as two fingers, because the model's
+drive for fingers of about 0.65 um follows the NMOS across the corners more closely than that of
+one 1.3 um finger. Their widths hold the output skew within 1 ps of its former value at ss_cold and
+ss_cold_highv and below it elsewhere.
+
+The closing delay came from a pfet_01v8 with L = 3 um charging the gate of a 2 um stack NMOS, about
+17 fF switched each cycle. A thick-oxide pfet_g5v0d10v5 with L = 2.5 um now charges late, whose
+capacitance is mostly the 1 um gate of the PMOS that holds enable_b up until late rises, and the
+stack NMOS is at minimum length. For the same slow current the thick-oxide device has about a fifth
+of the gate capacitance of a pfet_01v8. It needs its own thick-oxide region when the driver is
+drawn. The input inverter is at L = 0.3 um, which cuts its through current while IN ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt now
+     - ff_hot before
+     - ff_hot now
+   * - Leakage, worse of IN high and IN low (nA)
+     - 0.96
+     - 0.05
+     - 37.3
+     - 0.39
+   * - Energy per cycle above the loads' 2 x 50 fF x Vdd^2 (fJ)
+     - 107
+     - 73
+     - 171
+     - 100
+   * - Break-before-make (ns)
+     - 2.47
+     - 2.16
+     - 1.86
+     - 1.36
+   * - Opening delay (ns)
+     - 0.57
+     - 0.68
+     - 0.39
+     - 0.49
+   * - 42 line drivers in column_power (uW)
+     - 2.30
+     - 1.91
+     - 5.86
+     - 2.48
+
+The 0.39 nA at ff_hot comes from the node between the two series NMOS that pull enable_b down.
+Late kicks it below ground as it falls, and it is still recovering 60 ns later. The static
+figure is under 0.1 nA. At ff, 1.98 V and 0 C, which no configuration holds, the
+break-before-make is 1.32 ns.
