@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=NT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {18 x 100 nA from NB in every phase} -120 60 0 0 0.2 0.2 {}
+T {14 x 100 nA from NB in every phase} -120 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcw_tail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=SRC}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=CW}
@@ -26,13 +26,13 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=NCD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=COL}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=SRC}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mload_d L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDL}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=D}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {long, so the first stage has gain} 1080 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {2 um long, so the first stage has the gain that keeps the master's offset in reset to a few mV} 1080 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mload_x L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDDL}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=D}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=X}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1820 270 0 0 {name=l55 lab=G2}
 C {lab_pin.sym} 1780 300 0 0 {name=l56 lab=MRST}
 C {lab_pin.sym} 1820 330 0 0 {name=l57 lab=GR}
 C {lab_pin.sym} 1820 300 0 0 {name=l58 lab=VSS}
-T {refreshes G2 in every reset} 1680 360 0 0 0.2 0.2 {}
+T {refreshes G2 in every reset through Rq} 1680 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mcw_out L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l63 lab=NS}
 C {lab_pin.sym} -20 600 0 0 {name=l64 lab=CW}
@@ -87,11 +87,11 @@ C {lab_pin.sym} 2420 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 2380 600 0 0 {name=l102 lab=CW_B}
 C {lab_pin.sym} 2420 630 0 0 {name=l103 lab=VDDO}
 C {lab_pin.sym} 2420 600 0 0 {name=l104 lab=VDD}
-T {cuts Mout_p and Msense_p in sleep; wide, so it drops little while the output slews} 2280 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cuts Mout_p in sleep; wide, so it drops little while the output slews} 2280 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=Cc W=9.75 L=9.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l87 lab=NCX}
 C {lab_pin.sym} 1800 630 0 0 {name=l88 lab=OUT}
-T {about 0.16 pF into the cascode's source: its band sets the held noise} 1680 660 0 0 0.2 0.2 {}
+T {about 0.2 pF into the cascode's source: its band sets the held noise} 1680 660 0 0 0.2 0.2 {}
 C {vsource.sym} 2100 600 0 0 {name=Vprobe value="dc 0 ac 0" savecurrent=false}
 C {lab_pin.sym} 2100 570 0 0 {name=l89 lab=MOUT}
 C {lab_pin.sym} 2100 630 0 0 {name=l90 lab=OUT}
@@ -173,12 +173,12 @@ C {lab_pin.sym} 1480 600 0 0 {name=l1136 lab=G2}
 C {lab_pin.sym} 1520 630 0 0 {name=l1137 lab=VSS}
 C {lab_pin.sym} 1520 600 0 0 {name=l1138 lab=VSS}
 T {adds tail current while Mout_n sinks} 1380 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mtail_b L=2 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mtail_b L=2 W=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l1127 lab=NTB}
 C {lab_pin.sym} 1480 -300 0 0 {name=l1128 lab=NB}
 C {lab_pin.sym} 1520 -270 0 0 {name=l1129 lab=VSS}
 C {lab_pin.sym} 1520 -300 0 0 {name=l1130 lab=VSS}
-T {8 more units in phase B only: the transfer gets the speed and the unity-gain reset loop keeps its margin} 1380 -240 0 0 0.2 0.2 {}
+T {12 more units in phase B only: the transfer gets the speed and the unity-gain reset loop keeps its margin} 1380 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mphase_b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l1131 lab=NT}
 C {lab_pin.sym} 1780 -300 0 0 {name=l1132 lab=MRST_B}
@@ -204,6 +204,7 @@ C {lab_pin.sym} 2420 -330 0 0 {name=l1145 lab=D}
 C {lab_pin.sym} 2380 -300 0 0 {name=l1146 lab=CW}
 C {lab_pin.sym} 2420 -270 0 0 {name=l1147 lab=DC}
 C {lab_pin.sym} 2420 -300 0 0 {name=l1148 lab=VSS}
+T {about 0.3 Mohm: with Cq, a zero that holds the unity-gain reset loop's margin} 780 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -900 0 0 {name=Rq L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -930 0 0 {name=l1149 lab=GR}
 C {lab_pin.sym} 900 -870 0 0 {name=l1150 lab=VQ}
@@ -213,7 +214,7 @@ C {lab_pin.sym} 20 -930 0 0 {name=l1152 lab=VSS}
 C {lab_pin.sym} -20 -900 0 0 {name=l1153 lab=VQ}
 C {lab_pin.sym} 20 -870 0 0 {name=l1154 lab=VSS}
 C {lab_pin.sym} 20 -900 0 0 {name=l1155 lab=VSS}
-T {keeps VQ still while each reset refreshes G2} -120 -840 0 0 0.2 0.2 {}
+T {keeps VQ still while each reset refreshes G2, so no read leaves its trace in the next one's class-AB bias} -120 -840 0 0 0.2 0.2 {}
 T {slow the hold's gate edges to about 10 ns, so the master's reset loop takes the hold's charge as it lets go} 1680 -840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -900 0 0 {name=Rh L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -930 0 0 {name=l1144 lab=COLH}
