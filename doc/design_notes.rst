@@ -693,3 +693,111 @@ The 0.39 nA at ff_hot comes from the node between the two series NMOS that pull 
 Late kicks it below ground as it falls, and it is still recovering 60 ns later. The static
 figure is under 0.1 nA. At ff, 1.98 V and 0 C, which no configuration holds, the
 break-before-make is 1.32 ns.
+
+The master's reset without the hold
+-----------------------------------
+
+The landed master held COL at VCOL through a transmission gate on MRST, so the gate stayed on
+while the awake master reset, and the reset gate then joined the amplifier's output to a node
+that the switch held. In a copy of master_wake with the master's VCOL port on its own 0 V source,
+0.90 uA (tt) and 1.84 uA (ff_hot) flowed through that port on average while the master was awake.
+The sequencer now drives the hold on its own line, COL_HOLD, through a line driver: it is
+asserted from clock 19, where CW falls, through clock 0 and lets go at the start of clock 1, a
+clock after the master wakes and a clock before the first transfer. The sequencer bench checks it
+in every phase of the frame, that it is high whenever CW is low and low in every clock with a
+transfer, and its level at reset.
+
+With the hold open in phase A, the landed compensation gave 61.7 degrees at tt and 57.4 at ff_hot
+(master_loop, locked row 60). master_loop, master_step and noise_master now leave the hold open
+while the master is awake; master_step holds COL for its first 2 ns, as the frame does until a
+clock before read 0. Every figure in this entry is from ``signoff sim signoff/column.toml
+master_loop master_step noise_master`` at the four corners, schematic, unless it says otherwise.
+
+Four topologies were tried before the one kept:
+
+1. The landed two-stage amplifier with the class-AB bias halved, nine output fingers, an input
+   pair of 8 um2 a device and a Miller capacitor of 0.12 pF. The tail boost taken from a copy of
+   the output PMOS current latched at ss_cold and ss_hot (48 uA, MOUT at the rail), and at tt the
+   master needed 282 ns to settle.
+2. The Miller capacitor returned through a cascode's source on the first stage's X side (indirect
+   compensation), no boosts, twelve tail units: 2.85 uA and 47.8 degrees at tt, and 1105 uV held,
+   most of it the cascode gate line's noise carried to MOUT through the capacitor. With that line
+   filtered (a 100 um2 NMOS capacitor) the master held 628 uV at tt and the margin rose to 66.8
+   degrees, but it ended phase B 37 mV short, slewing at 9 V/us.
+3. The output-copy boost back, and then the same boost from an AC-coupled copy of X. The first
+   latched again at the slow corners; the second kept the speed but bowed 2.5 to 3.7 mV.
+4. Part of the tail switched in for phase B only, and G2 floating through every awake clock,
+   refreshed only while COL is held. The middle read sat within 0.15 mV of its ends, but G2 fell
+   far under VQ at ff_hot when the hold joined MOUT (0.21 V against 0.48 V), and phase A read 38
+   degrees there.
+
+The kept design has the cascode-compensated first stage of attempt 2 and the split tail of
+attempt 4. In phase A the G2 refresh switch joins G2 to a decoupled VQ through a 0.3 Mohm poly
+resistor, and that resistor with the 0.1 pF coupling capacitor gives the unity-gain reset loop a
+zero; with VQ undecoupled the refresh let each read's hold step move VQ, whose 30 ns recovery
+left 2.0 mV of the read before last in master_step's bow at ss_hot. The first-stage loads are 2 um
+long, so the master's offset in reset is a few millivolts and COL stays near VCOL when the hold
+lets go, switches on CW cut the cascodes from X and D in sleep (without them the cascodes pulled X
+from 0.9 to 0.61 V over the sleep, and the output kicked COL by 75 mV at wake), and the output
+PMOS is 0.35 um long, so X idles low enough to swing up at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Phase A margin, hold open (degrees)
+     - 71.6
+     - 76.3
+     - 77.5
+     - 63.1
+   * - Phase B margin (degrees)
+     - 86.4
+     - 96.6
+     - 96.6
+     - 79.3
+   * - Middle read against its ends (master_bow_mv)
+     - 0.34
+     - 0.58
+     - 0.54
+     - 0.73
+   * - End of phase B against 300 ns later (mV)
+     - 0.65
+     - 6.2
+     - 5.5
+     - 0.70
+   * - Held noise, phase B (uV rms)
+     - 550
+     - 347
+     - 440
+     - 740
+
+At the crossings master_loop reads 67.2 to 76.9 degrees and master_step bows 0.23 to 0.56 mV
+(``signoff sim signoff/crossings.toml master_loop master_step``).
+
+Master wake with the hold released
+----------------------------------
+
+master_wake's row now takes COL's largest excursion from VCOL from CW's rise, through the hold's
+release, to the start of clock 2, where TRACK joins read 0's hold to MOUT. The bench also prints,
+unjudged, COL through the hold's step in phase A of clock 2 (col_swap_mv, 59 to 103 mV at the four
+corners, taken up within the clock) and COL as the reset gate opens for read 0 (col_transfer_mv,
+0.05 to 0.81 mV). A window that ran to read 0's transfer would take that step, which no master can
+avoid while the hold carries read 14 of the last frame. Attempts, each at the four corners
+(``signoff sim signoff/column.toml master_wake``, schematic master, slave and bias):
+
+1. Hold of W=1 um: 53 to 100 mV to the transfer; the output stage kicked COL through the reset
+   gate at CW's rise, and the hold could not hold it at 1.62 V.
+2. Hold of W=4 um: 43 mV at tt to clock 2, the largest part the kick at CW's rise. The cascodes
+   had pulled X to 0.61 V in sleep; switches on CW between the cascodes and X and D brought it to
+   18 to 34 mV.
+3. Hold of low-Vt devices, W=8 L=0.35, and a reset gate of one unit, which no longer fights a
+   hold: 14.8 and 16.6 mV at tt and ss_cold, then 26 mV at ff_hot once the master's offset in
+   reset (13 mV there) moved COL as the hold let go.
+4. First-stage loads 2 um long and 0.3 Mohm in the hold's gate lines: 10.8 to 15.8 mV, kept.
+
+The master's supply current, printed by the same bench, is 5.33 uA awake and 0.14 uA asleep at tt,
+and 5.60 and 0.15 uA at ff_hot.

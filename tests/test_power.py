@@ -113,7 +113,7 @@ def test_small_column_split():
     assert {group: len(names) for group, names in instances.items()} == {
         "quads": 1, "master": 1, "slave": 1, "bias": 1, "drivers": 2}
     lines = copy.splitlines()
-    assert "xmaster VDD_MASTER VSS COL VCOL MOUT MRST MRST_B CW CW_B NB master" in lines
+    assert "xmaster VDD_MASTER VSS COL VCOL MOUT MRST MRST_B CW CW_B NB COLH COLH_B PBQ master" in lines
     assert "xld_tx0 VDD_DRIVERS VSS IN T0 TB0 line_driver" in lines
     assert lines.index("vsupply_quads VDD VDD_QUADS 0") < lines.index(".ends column")
     assert "vsupply_drivers VDD VDD_DRIVERS 0" in lines
@@ -122,7 +122,7 @@ def test_small_column_split():
 
 def test_whole_column_split():
     copy, instances = power.split_supply(text(os.path.join(ROOT, "spice", "column.spice")), ports())
-    assert power.check_split(copy, instances) == {"quads": 4, "master": 1, "slave": 1, "bias": 1, "drivers": 42}
+    assert power.check_split(copy, instances) == {"quads": 4, "master": 1, "slave": 1, "bias": 1, "drivers": 43}
     body = copy[copy.index(".subckt column"):copy.index(".ends column")]
     assert not re.search(r"(?im)^x\w* VDD ", body)
 
