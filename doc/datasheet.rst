@@ -29,10 +29,10 @@ Block diagram
               |    ^                          |
      VREF ----+-> amplifier (5 branches)     COL --> master (Ca) --MOUT--> slave --CS--> BUS (0.6 pF)
      VRST --RST--> INT                        |     |                       |  (two hold capacitors,
-     ITEST --> bias block --> TGATE, PBQ, VCL, NB   VCOL                    |   TRACK and SEL)
-     IBIAS --/                                                              |
-     CLK, RST_N, TEST_REQ --> sequencer --> 42 line drivers --> RST, TX, MRST, TRACK, SEL, CS, CW,
-                                                                TEST_EN, FRAME, VALID
+     ITEST --> bias block --> TGATE, PBQ, VCL,      VCOL                    |   TRACK and SEL)
+     IBIAS --/                NBM, NBS                                      |
+     CLK, RST_N, TEST_REQ --> sequencer --> 43 line drivers --> RST, TX, MRST, TRACK, SEL, CS, CW,
+                                                                COL_HOLD, TEST_EN, FRAME, VALID
 
 The sequencer is synthesised logic on VDDD. Each of its outputs reaches the column through a line
 driver that makes the true and complement levels with break-before-make edges.
@@ -182,21 +182,28 @@ of which the shunt takes 226 nA, and the loads' bias 20 nA (operating point, sch
 Master and slave
 ----------------
 
-The master is a two-stage amplifier with an NMOS input pair, a class-AB output whose NMOS gate G2
-rides on a capacitor from the first stage's output X and is refreshed to a bias level VQ in every
-reset, a Miller capacitor of about 60 fF in series with a 20 kohm poly resistor, and Ca from COL to
-MOUT. Ca is one MIM square sized to the drawn pixel's whole INT capacitance, Cint with its wiring.
+The master is a two-stage amplifier with an NMOS input pair in weak inversion, cascodes on the
+pair's drains, and a Miller capacitor of about 0.19 pF that returns from the output to the source
+of the cascode on the X side. Its class-AB output NMOS gate G2 rides on a 0.1 pF capacitor from the
+first stage's output X and is refreshed in every reset through 0.3 Mohm from a decoupled bias
+level VQ, which with the capacitor gives the reset loop a zero. Fourteen tail units run whenever
+the master is awake and twelve more only in phase B, where the transfer needs the speed. Ca, from
+COL to MOUT, is one MIM square sized to the drawn pixel's whole INT capacitance, Cint with its
+wiring.
 
-The master sleeps and wakes in reset. MRST is asserted whenever no pixel transfers, and a
-transmission gate on MRST then holds COL at VCOL, so the row lines that cross COL in the quads
-cannot move it while the master sleeps. While CW is low, switches in the supply paths of the first
-stage and of both output devices stop their currents and leave X and G2 near their working levels,
-and the class-AB bias branch stays on (300 nA). CW rises in clock 0, so the master settles in
-reset for two clocks before the first transfer. COL stays within 8.7 to 10.9 mV of VCOL in the
-clock after CW rises (master_wake, schematic master, slave and bias).
+The master sleeps and wakes in reset. While CW is low, switches in the supply paths of the first
+stage and of both output devices stop their currents and cut the cascodes from X and D, so X, D
+and G2 stay near their working levels, and the VCAS and VQ stack stays on (0.14 uA). The
+sequencer's COL_HOLD line holds COL at VCOL through a low-Vt transmission gate from clock 19
+through clock 0, and lets go at the start of clock 1, a clock after CW rises and a clock before
+the first transfer, so the awake master's reset loop alone sets COL. COL stays within 10.8 to
+15.8 mV of VCOL from CW's rise to the start of clock 2 (master_wake, schematic master, slave and
+bias). The master draws 5.33 uA awake and 0.14 uA asleep at tt, and 5.60 and 0.15 uA at ff_hot,
+in the same bench.
 
 The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
-inverting input stays at VCOL. It sleeps with the master and is in reset, a follower of VCOL,
+inverting input stays at VCOL. The master and slave take their tails from bias lines of their own,
+NBM and NBS, so neither one's tail switch kicks the other's bias. It sleeps with the master and is in reset, a follower of VCOL,
 until CS closes in clock 2. While CW is low, switches stop its tail and boosters and open the
 refresh paths of the booster gates, which keep their working levels through the sleep.
 
@@ -265,80 +272,87 @@ Performance
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
      - schematic
-     - 69.7
-     - 74.6
-     - 81.2
-     - 65.7
+     - 71.6
+     - 76.3
+     - 77.5
+     - 63.1
    * - Slave phase margin (degrees)
      - >= 60
      - schematic
-     - 81.7
-     - 82.2
-     - 82.1
-     - 81.8
+     - 80.0
+     - 79.8
+     - 80.0
+     - 80.4
    * - Slave settling, 1 V to 1 mV (ns)
      - <= 200
      - schematic
-     - 114.5
-     - 132.5
-     - 129.9
-     - 117.9
+     - 128.1
+     - 139.9
+     - 139.1
+     - 139.7
    * - Column read error (% of 1 V)
      - <= 5
      - extracted quads
-     - 0.39
-     - 1.53
-     - 0.53
-     - 1.29
+     - 0.45
+     - 1.75
+     - 1.80
+     - 1.25
    * - Column nonlinearity (% of 1 V)
      - <= 1
      - extracted quads
-     - 0.07
+     - 0.06
+     - 0.35
      - 0.20
-     - 0.15
-     - 0.29
+     - 0.11
    * - Power per pixel (uW)
-     - <= 1 at tt
+     - <= 1 (tt: specification; every corner: project row)
      - extracted quads
-     - 0.95
-     - 
-     - 
-     - 
+     - 0.81
+     - 0.68
+     - 0.72
+     - 0.97
    * - Slave wake (ns, stretch)
      - <= 200
      - schematic
-     - 60.1
-     - 83.6
-     - 103.6
-     - 75.6
+     - 41.2
+     - 67.8
+     - 42.3
+     - 60.2
    * - Slave standby (nA, stretch)
      - <= 50
      - schematic
-     - 9.0
-     - 9.4
-     - 10.9
-     - 8.8
-   * - COL's excursion from VCOL in the clock after CW rises (mV, project row)
+     - 2.4
+     - 2.4
+     - 2.7
+     - 3.0
+   * - COL's excursion from VCOL from CW's rise to the start of clock 2 (mV, project row)
      - <= 20
      - schematic master, slave, bias
-     - 9.3
-     - 8.7
-     - 10.9
-     - 10.6
+     - 10.8
+     - 13.7
+     - 14.1
+     - 15.8
    * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
      - <= 2
      - extracted quads
-     - 0.90
-     - 2.76
-     - 1.88
-     - 2.40
+     - 0.43
+     - 4.71
+     - 2.66
+     - 0.96
    * - Master's middle read against the line through its ends (mV, project row)
      - <= 2
      - schematic
+     - 0.34
+     - 0.58
      - 0.54
-     - 0.68
-     - 0.43
-     - 0.64
+     - 0.73
+   * - Master's held noise in phase B (uV rms, project row, pending)
+     - <= 400
+     - schematic
+     - 550
+     - 347
+     - 440
+     - 740
    * - Model against transistors, INT at the end of the window (% of 1 V)
      - <= 1
      - model against the extracted quad
@@ -355,20 +369,22 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 9.3 to 9.7 minutes of analysis a corner in the last whole run, four corners
-at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
+The column bench took 17.7 to 18.7 minutes of analysis a corner in the whole run behind these
+figures, four corners at a time on eight cores shared with two runs of ``make power``. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
 other corners were not run with mismatch.
 
-Reads 0 and 1 of a frame still sit off the line through the other reads at the slow and hot
-corners, by up to 2.76 mV at ss_cold, while their INT swings sit on it, so the project row
-first_read (at most 2 mV) is not met and stands on the pending list with the figures above. Over
-all sixteen reads the nonlinearity is 0.29% at worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner
-holds, reads 0.97% read error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1
-(``make column_crossing``, extracted quads).
+At the two slow corners the bus leans toward mid-range for the brightest and dimmest reads, by up
+to 17 mV for reads 0 and 1 (100 and 300 nA), so reads 0 and 1 sit up to 4.71 mV (ss_cold) off the
+line through the later reads, and the project row first_read (at most 2 mV) is not met and stands
+on the pending list with the figures above. Over all sixteen reads the nonlinearity is 0.35% at
+worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner holds, read 0.97% read
+error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1 (``make column_crossing``, extracted quads)
+before the master was rebuilt; it was not rerun.
 
 The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
 found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
-and the extracted quad, with their figures from the last whole run. The design notes give the
+and the extracted quad, with their figures from ``signoff run signoff/crossings.toml`` after the
+master's rebuild. The design notes give the
 figures of ``make crossings`` from before the master's sleep was reworked; it was not rerun.
 
 .. list-table::
@@ -380,11 +396,11 @@ figures of ``make crossings`` from before the master's sleep was reworked; it wa
      - Crossing
    * - Master's middle read against the line through its two ends (mV)
      - <= 2
-     - 0.62
+     - 0.56
      - ss_cold_lowcap
    * - Slave's bus span error between holds 1 V apart at the top of the range (mV)
      - <= 5
-     - 4.69
+     - 3.83
      - ff_hot_lowv
    * - A dark pixel's INT over its 2 us window (mV)
      - <= 5
@@ -441,7 +457,8 @@ design was held to.
      - 0.03
      - 0.39
 
-At ss_cold the master is still 3.5 mV from its final level when phase B ends. The master's
+The master's settling figure is from before its rebuild; the rebuilt master ends phase B 0.65 mV
+(tt) to 6.2 mV (ss_cold) from its level 300 ns later (master_step, schematic). The master's
 benches load COL with 165 fF, as the column does.
 
 Efficiency against current
@@ -511,31 +528,47 @@ Power
 
 Power counts VDD times the frame-average current drawn from VDD and from every reference and
 bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
-comes from a copy of the column bench at tt in which each group of blocks draws from its own
-0 V source off VDD (``make power``, extracted quads); its total, 0.952 uW a pixel, is the column
-bench's to 0.03%.
+comes from a copy of the column bench in which each group of blocks draws from its own 0 V source
+off VDD (``make power`` at tt and ff_hot, extracted quads, the other blocks from their
+schematics); its totals, 0.812 and 0.969 uW a pixel, are the column bench's to 0.03%. The design
+notes (Power by branch) give each block's current by branch, awake and asleep.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part (tt, one column)
-     - Power (uW)
+   * - Part (one column)
+     - tt (uW)
+     - ff_hot (uW)
    * - Four quads
      - 3.51
+     - 4.11
    * - Master
-     - 4.99
+     - 3.89
+     - 4.82
    * - Slave
-     - 3.10
+     - 2.23
+     - 2.65
    * - Bias block
-     - 0.83
-   * - 42 line drivers
-     - 2.30
+     - 1.01
+     - 1.18
+   * - 43 line drivers
+     - 1.91
+     - 2.49
    * - VRST, less the sixteen detector currents (3.2 uA)
      - 0.04
+     - -0.15
    * - VREF, VCOL, IBIAS, ITEST
-     - 0.46
+     - 0.39
+     - 0.39
    * - Total
-     - 15.23 (0.952 a pixel)
+     - 12.99 (0.812 a pixel)
+     - 15.50 (0.969 a pixel)
+
+The master draws 5.33 uA awake and 0.14 uA asleep at tt (master_wake), of which its static
+branches are 3.84 uA awake; the rest is the charge that it moves into the hold capacitor and Ca at
+each transfer and hold step. The slave draws 2.60 uA awake and 2.4 nA asleep. At ff_hot the VRST
+line's net figure is negative: less the sixteen detector currents, it takes back more charge than
+it gives. This run did not trace which branch returns it.
 
 VRST supplies the detector current for the 29.5 clocks a frame that a pixel rests in reset, and
 recharges each Cint from VCOL to VRST after its transfer. While a pixel integrates, its detector
@@ -553,15 +586,15 @@ column configuration).
    * - Sequencer, routed
      - Value
    * - Design area after routing
-     - 6126 um2 at 37% utilisation (574 cells and 69 flip-flops after synthesis)
+     - 6126 um2 at 37% utilisation (574 cells and 69 flip-flops after synthesis), from the flow run before the COL_HOLD output was added
    * - Worst setup slack, 5 MHz
-     - 8.53 ns
+     - 8.51 ns
    * - Worst hold slack
-     - 0.130 ns
+     - 0.079 ns
    * - Routing violations (DRC and antenna)
      - 0
    * - Power at 5 MHz, fast corner
-     - 41.1 uW (31.7 uW at the slow corner)
+     - 43.4 uW
 
 The power is the flow's own report at OpenSTA's default activity, 0.1 transitions a clock on the
 inputs, which makes it an estimate. Flip-flops and the clock tree take about 99% of it.
@@ -603,34 +636,33 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 281
      - 281
    * - Master reset, phase A
-     - 432
-     - 443
-     - 620
-     - 623
+     - 472
+     - 595
+     - 685
+     - 388
    * - Master and hold capacitor, phase B
-     - 3136
-     - 2656
-     - 2702
-     - 3278
+     - 2214
+     - 1575
+     - 1995
+     - 2624
    * - Slave on the bus
-     - 1080
-     - 1180
-     - 1304
-     - 1022
+     - 1002
+     - 1090
+     - 1212
+     - 954
    * - Total, root sum of squares
-     - 3883
-     - 3498
-     - 3706
-     - 4062
+     - 3166
+     - 2760
+     - 3204
+     - 3503
 
-The master in phase B holds 778 uV rms at tt and dominates, followed by the shared amplifier, of
-whose noise 93% lies below 1 MHz, inside the injection loop's band. The master's held noise is its
-amplifier's noise over the loop bandwidth (19.3 MHz at tt), which the Miller capacitor sets, and
-not the kT/C of its 0.35 pF hold capacitor, about 110 uV: with the Miller capacitor's area doubled,
-noise_master read 650 uV at 9.8 MHz (tt, a run outside CI before the hold joined MOUT in phase A,
-which left phase B unchanged). The master's reset noise includes the switch that holds COL at VCOL
-in phase A, with the hold on MOUT. At a conversion gain of about 0.25 uV per electron, 4100
-electrons are about 1 mV rms on the bus.
+The master in phase B holds 550 uV rms at tt (740 uV at ff_hot) and still leads, followed by the
+shared amplifier, of whose noise 93% lies below 1 MHz, inside the injection loop's band. The
+master's held noise is its first stage's noise over the closed-loop band of phase B (10.4 MHz at
+tt), which the Miller capacitor sets, and not the kT/C of its 0.35 pF hold capacitor, about
+110 uV. Its project row (at most 400 uV) is not met at tt, ss_hot and ff_hot and stands on the
+pending list; the design notes give what more current would buy. At a conversion gain of about
+0.25 uV per electron, 3500 electrons are about 0.9 mV rms on the bus.
 
 Model
 -----

@@ -396,7 +396,7 @@ First read of a frame
 
 In the landed column the first two reads of each frame sat under the line through the others,
 read 0 by 2.9 mV (tt) to 6.7 mV (ss_cold), while read 0's INT swing was short by only 0.66 mV at
-tt, so most of it came from the readout. Five changes were made, one attempt each,
+tt, so most of it came from the readout. Six changes were made, one attempt each,
 and the figure first_read_mv (the larger residual of reads 0 and 1 from the line through reads 2
 to 15, bus against current) was held by a project row at 2 mV. Every figure below is from
 ``signoff sim signoff/column.toml column``, extracted quads.
@@ -435,11 +435,22 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
    read 0.90 mV at tt, 2.76 mV at ss_cold, 1.88 mV at ss_hot and 2.40 mV at ff_hot in the last
    whole run, and the row stays on the pending list with that figure.
 
-What remains is that memory at ss_cold and ff_hot, and a drift of about 3 mV over the frame at
-ff_hot while NB settles after the wake. With NB's old 0.6 pF the column at ff_hot read 3.35 mV and
-with three times NB's bias current 5.55 mV (before the fifth change), so neither was kept.
-Nonlinearity over all sixteen reads is 0.07% (tt) to 0.29% (ff_hot), against 0.39 to 0.67%
-before.
+6. The master was rebuilt (see The master's reset without the hold): COL is held only while it
+   sleeps, the reset loop alone sets COL in phase A, and the master and slave draw their tails
+   from lines of their own (NBM and NBS). In the whole run of ``signoff run
+   signoff/column.toml`` that followed, first_read_mv read 0.43 mV at tt, 4.71 mV at ss_cold,
+   2.66 mV at ss_hot and 0.96 mV at ff_hot. At the two slow corners the reads lean toward
+   mid-range by up to 17 mV, most for reads 0 and 1 (100 and 300 nA), and the lean shrinks read
+   by read as the currents close in, so it is not a gain error alone: at 1.62 V the transfer
+   gate, the master and the slave each end their clocks shorter for a larger step. More phase-B
+   tail in the master (16 and 20 units) moved master_step's end of phase B by 1 to 2 mV only, so
+   the master's own speed is not what limits it.
+
+After the fifth change what remained was that memory at ss_cold and ff_hot, and a drift of about
+3 mV over the frame at ff_hot while NB settled after the wake. With NB's old 0.6 pF the column at
+ff_hot read 3.35 mV and with three times NB's bias current 5.55 mV, so neither was kept. After the
+sixth, ff_hot reads 0.96 mV and the slow corners carry the row, which stays on the pending list.
+Nonlinearity over all sixteen reads is 0.06% (tt) to 0.35% (ss_cold) in that run.
 
 Master wake
 -----------
@@ -801,3 +812,110 @@ avoid while the hold carries read 14 of the last frame. Attempts, each at the fo
 
 The master's supply current, printed by the same bench, is 5.33 uA awake and 0.14 uA asleep at tt,
 and 5.60 and 0.15 uA at ff_hot.
+
+The master's held noise
+-----------------------
+
+noise_master set phase B's level through a noiseless 10 Gohm, where leakage put MOUT at 1.47 V and
+the bench read 624 uV at tt; it now uses 100 Mohm, as master_loop does, and prints 1 V of held
+noise unless COL and MOUT sit within 10 mV of VCOL (level_off_mv, 0.39 to 1.04 mV now). Ca's charge
+gain is taken at 100 kHz, inside the band, because the 100 Mohm path's pole (about 2.5 kHz) put the
+1 kHz figure at 1719 fF. On the landed master the bench read 760 uV at tt and 903 uV at ff_hot, and
+the project row holds it at 400 uV at every corner.
+
+The held noise is the first stage's noise over the closed-loop band of phase B, about
+kT gamma / (beta Cc) with beta near 0.45, so at a fixed band it falls only as the input pair's
+current rises. Four designs were run (``signoff sim signoff/column.toml noise_master``):
+
+1. The landed master with the hold open: 760 uV at tt, 903 uV at ff_hot.
+2. Cascode compensation with an unfiltered cascode gate line: 1105 uV at tt, the line's noise
+   reaching MOUT through the Miller capacitor. Filtered: 628 uV at tt.
+3. A 0.2 pF Miller capacitor with 27 tail units in phase A and 12 more in phase B: 482 uV at tt and
+   642 uV at ff_hot, but 3.6 uA of static current in phase A and a frame-average master current
+   that the power row at ff_hot could not carry.
+4. The design kept, with 0.19 pF and 14 units in phase A: 550 uV at tt, 347 uV at ss_cold,
+   440 uV at ss_hot and 740 uV at ff_hot.
+
+Between the third and fourth designs 0.9 uA of tail in phase A bought about 70 uV at tt and
+100 uV at ff_hot, so the next 100 uV at ff_hot would cost about 1 uA more of tail while awake,
+about 0.9 uW a column at ff_hot, with a Miller capacitor about 1.3 times larger to keep the band.
+Power comes first, and the row stays on the pending list with 740 uV at ff_hot. The input pair and
+the loads are 8 um2 each, so flicker is no longer the larger part. At ff_hot the low-capacitor
+corner shrinks the Miller capacitor and 70 C raises kT, which is why that corner is the worst.
+
+Bias lines of the master and slave
+----------------------------------
+
+The bias block now gives the master NBM and the slave NBS, each a unit NMOS diode fed with 100 nA
+from the PMOS unit, so neither block's tail switch kicks the other's line; NBM carries 1.2 pF and
+NBS 0.6 pF. A first cut fed each line with 50 nA into a diode half as wide. The kit's narrow-width
+effect then gave 1.9 times the unit current in every W=2 device on that line, and the master drew
+10.8 uA while awake in master_wake, so both diodes are full units, at 100 nA more.
+
+The master's class-AB bias stack (VCAS above VQ) is now fed from the quads' PMOS line PBQ through
+one PMOS unit of W=2 L=3, about 136 nA, instead of a PMOS diode and an NMOS unit of its own, which
+saves 117 nA in every clock of the frame.
+
+Power by branch
+---------------
+
+The blocks' power comes from ``make power`` at tt and ff_hot (the column bench with each group of
+blocks on its own supply, extracted quads): 12.99 uW a column at tt (0.812 uW a pixel) and
+15.50 uW at ff_hot (0.969 uW a pixel). The branches come from the operating points of master_loop
+(phase A and B) and of the bias block in master_wake, slave_wake's saved device currents, and the
+line driver bench. The master and slave are awake 19 of the 40 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and branch
+     - tt
+     - ff_hot
+   * - Master, tail in every awake phase (14 units and the G2 boost)
+     - 1.62 uA
+     - 1.66 uA
+   * - Master, tail in phase B only (12 units, 16 half-clocks of the 19 awake clocks)
+     - 1.29 uA, 0.54 uA over the awake time
+     - 1.31 uA, 0.55 uA
+   * - Master, output stage idle
+     - 1.54 uA
+     - 1.65 uA
+   * - Master, VCAS and VQ stack (awake and asleep)
+     - 0.136 uA
+     - 0.137 uA
+   * - Master, static total over the frame
+     - 1.90 uA, 3.41 uW
+     - 1.96 uA, 3.88 uW
+   * - Master, make power
+     - 3.89 uW
+     - 4.82 uW
+   * - Slave, awake (tail 0.76, fold 0.39, output mirror 0.74, boosters 0.71 uA at tt)
+     - 2.60 uA, 2.22 uW
+     - 2.72 uA, 2.56 uW
+   * - Slave, make power
+     - 2.23 uW
+     - 2.65 uW
+   * - Bias block: PD, NBM, NBS and VCL units (98 nA each) and the ITEST regulator (166 nA)
+     - 0.559 uA, 1.01 uW
+     - 0.60 uA
+   * - Bias block, make power
+     - 1.01 uW
+     - 1.18 uW
+   * - 43 line drivers (loads' C V^2, internal energy 73 fJ a cycle at tt, leakage under 0.1 nA)
+     - 1.91 uW
+     - 2.49 uW
+   * - Four quads (unchanged)
+     - 3.51 uW
+     - 4.11 uW
+   * - VRST, VREF, VCOL and IBIAS pins
+     - 0.43 uW
+     - 0.24 uW
+
+The master's remainder over its static branches, 0.48 uW at tt and 0.94 uW at ff_hot, is the
+charge that its output stage moves into the hold capacitor and Ca at each transfer and at each
+hold's step in phase A, about 0.7 pF a step over the column's swings of 0.1 to 0.5 V (about
+3 pC a frame at tt, 0.7 uW), and the slewing current of its class-AB stage; no other branch of the
+master is left unaccounted. The slave's and the bias block's figures agree with their branches
+within 0.02 uW at tt. Asleep, the master draws 0.14 uA (the VCAS and VQ stack) and the slave
+2.4 nA. The ITEST regulator idles at 166 nA in normal mode, the largest branch of the bias block
+that no row needs outside test mode.

@@ -296,3 +296,91 @@ Lesser notes of the third round:
 - The quad's shunt idles 72% of its tail: not changed. The reserve is what feeds an over-range
   branch and an unbonded pixel at test-mode entry.
 - The noise paragraph of the datasheet now names what sets the master's held noise.
+
+Fourth round
+------------
+
+The fifth and sixth rounds of the plan's review found the faults below in the landed master and
+in the plan for its rebuild. Each is now closed or pending with the run that covers it; the
+figures come from the whole run of ``signoff run signoff/column.toml`` after the rebuild
+(schematic master, slave, bias and line drivers, extracted quads) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 30 22
+
+   * - #
+     - Failing case
+     - Status
+     - Fix in the design
+     - Covered by
+   * - R29
+     - The COL hold ran on MRST, so the awake master drove COL against it (0.90 uA at tt).
+     - Closed
+     - The sequencer's COL_HOLD line holds COL from clock 19 through clock 0 and lets go at the
+       start of clock 1; the reset loop alone sets COL while the master is awake.
+     - The sequencer bench (every phase, high whenever CW is low, low in every clock with a
+       transfer, reset level); master_wake at every corner.
+   * - R30
+     - Power rose to 0.952 uW a pixel at tt and 1.397 uW at ff_hot with nothing holding it.
+     - Closed
+     - Master, line drivers and slave rebuilt for current; every block explained by branch.
+     - Row power_every_corner: 0.812 uW at tt, 0.969 uW at ff_hot; ``make power`` at tt and
+       ff_hot (design notes, Power by branch).
+   * - R31
+     - The line drivers leaked 2.5 times their tt figure at ff_hot.
+     - Closed
+     - Every PMOS of the driver is high Vt and the delay device is thick oxide.
+     - The line driver bench at every corner (break-before-make 1.36 ns at ff_hot); 2.49 uW for
+       43 drivers at ff_hot in ``make power``.
+   * - R32
+     - The master held 778 uV in phase B.
+     - Pending
+     - A cascode-compensated first stage with a 0.19 pF Miller capacitor and 8 um2 devices.
+     - Row master_noise: 550 uV at tt, 740 uV at ff_hot after four attempts, on the pending list.
+   * - R33
+     - master_wake read the hold rather than the master's wake.
+     - Closed
+     - The window runs from CW's rise through the hold's release to the start of clock 2.
+     - Row master_wake: 10.8 to 15.8 mV at the four corners.
+   * - R34
+     - The master's and slave's tails shared NB and kicked it at each CW edge.
+     - Closed
+     - NBM for the master and NBS for the slave, each a full unit diode.
+     - The column's first_read and linearity at ff_hot (0.96 mV and 0.11%).
+   * - R35
+     - ``make column`` stopped on a clean clone for want of the quad's layout.
+     - Closed
+     - The column target builds the layout.
+     - tests/test_make.py: ``make -n column`` in a fresh copy draws the quad before the bench,
+       and fails the check once the step is taken out.
+   * - R36
+     - With the hold open, phase A read 57.4 degrees at ff_hot.
+     - Closed
+     - A zero from G2's refresh resistor and its coupling capacitor, and a tail of which 12 units
+       run in phase B only; the benches leave the hold open while awake.
+     - Locked row master_phase_margin: 63.1 degrees at ff_hot, 67.2 at worst at the crossings.
+   * - R37
+     - A wake window to the transfer takes read 0's transfer, and a release from CW alone leaves
+       COL unheld at wake.
+     - Closed
+     - The hold lets go on its own sequencer edge at the start of clock 1; the window ends at
+       the start of clock 2.
+     - master_wake; the sequencer bench.
+   * - R38
+     - Half of the held noise was flicker of 1 um2 devices.
+     - Closed
+     - The input pair and the loads are 8 um2 each.
+     - noise_master at every corner (design notes, The master's held noise).
+   * - R39
+     - noise_master's 10 Gohm let leakage move MOUT, and Ca was read at 1 kHz.
+     - Closed
+     - 100 Mohm, a guard that prints 1 V unless COL and MOUT sit within 10 mV of VCOL, and Ca's
+       charge gain at 100 kHz.
+     - tests/test_noise.py: a known charge gain inside the band, the guard failing both ways,
+       garbled and missing levels failing.
+   * - R40
+     - The 1.0 uW row at ff_hot was out of reach with the master's landed current.
+     - Closed
+     - Master 4.82 uW, line drivers 2.49 uW and slave 2.65 uW a column at ff_hot.
+     - Row power_every_corner at every corner.

@@ -14,9 +14,9 @@ synthesisable SystemVerilog sequencer drives the switches through transistor lin
                   +-- test NMOS (ITEST mirror)  (Ca, MRST)
                   +-- branch of the quad's five-branch amplifier (reference branch on VREF)
 
- CLK, RST_N, TEST_REQ -- sequencer -- 42 line drivers -- RST, TX, MRST, TRACK, SEL, CS, CW, TEST_EN,
-                                                            FRAME and VALID (pins)
- IBIAS, ITEST -- bias -- PBQ (quad tails), NB (master and slave), TGATE (test gates), VCL (overflow)
+ CLK, RST_N, TEST_REQ -- sequencer -- 43 line drivers -- RST, TX, MRST, TRACK, SEL, CS, CW, COL_HOLD,
+                                                            TEST_EN, FRAME and VALID (pins)
+ IBIAS, ITEST -- bias -- PBQ (quad tails), NBM (master), NBS (slave), TGATE (test gates), VCL (overflow)
 ```
 
 ## Results
@@ -26,50 +26,55 @@ master, slave, bias block and line drivers are simulated from their schematics. 
 from the whole `signoff run signoff/column.toml` at the four corners of the locked limits file
 (tt, ss_cold, ss_hot, ff_hot), which leaves its table in build/signoff/column/spec/table.md;
 doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
-signoff/pending, which holds one project row: reads 0 and 1 of a frame against the line through
-the other reads (first_read, at most 2 mV), at 2.76 mV at worst after five recorded attempts.
-Every row of the specification is met.
+signoff/pending, which holds two project rows: reads 0 and 1 of a frame against the line through
+the other reads (first_read, at most 2 mV), at 4.71 mV at worst after six recorded attempts, and
+the master's held noise (master_noise, at most 400 uV), at 740 uV at worst after four. Every row
+of the specification is met.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
 | Injection efficiency | >= 0.99 | 0.9948 | extracted quad | ff_hot, 100 nA |
-| Linearity | <= 1% of 1 V | 0.29% | extracted quads | ff_hot |
+| Linearity | <= 1% of 1 V | 0.35% | extracted quads | ss_cold |
 | Pixel offset (sigma, 30 samples) | <= 4 mV | 3.15 mV | extracted quad | tt |
 | Test mode, first frame that VALID marks | <= 2% | 0.87% | extracted quads | ff_hot |
-| Slave settling, 1 V to 1 mV | <= 200 ns | 132.5 ns | schematic | ss_cold |
-| Power per pixel | <= 1 uW | 0.95 uW | extracted quads | tt |
+| Slave settling, 1 V to 1 mV | <= 200 ns | 139.9 ns | schematic | ss_cold |
+| Power per pixel | <= 1 uW | 0.81 uW | extracted quads | tt |
 | Injection loop phase margin | >= 45 degrees | 66.3 | extracted quad | ss_hot, 100 nA |
-| Master phase margin | >= 60 degrees | 65.7 | schematic | ff_hot |
-| Slave phase margin | >= 60 degrees | 81.7 | schematic | tt |
-| Column read error, tt | <= 5% of 1 V | 0.39% | extracted quads | tt |
-| Column read error, every corner | <= 5% of 1 V | 1.53% | extracted quads | ss_cold |
+| Master phase margin | >= 60 degrees | 63.1 | schematic | ff_hot |
+| Slave phase margin | >= 60 degrees | 79.8 | schematic | ss_cold |
+| Column read error, tt | <= 5% of 1 V | 0.45% | extracted quads | tt |
+| Column read error, every corner | <= 5% of 1 V | 1.80% | extracted quads | ss_hot |
 | Model against transistors | <= 1% of 1 V | 0.143% | model against extracted quad | ff_hot |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | RTL and column model in Icarus | |
-| Sequencer setup and hold slack, 5% derate | >= 0 ns | 8.53 ns, 0.130 ns | routed (stock flow, sky130hd) | slow and fast |
+| Sequencer setup and hold slack, 5% derate | >= 0 ns | 8.51 ns, 0.079 ns | routed (stock flow, sky130hd) | slow and fast |
 | Sequencer routing violations | 0 | 0 | routed (stock flow, sky130hd) | |
-| Slave wake (stretch) | <= 200 ns | 103.6 ns | schematic | ss_hot |
-| Slave standby (stretch) | <= 50 nA | 10.9 nA | schematic | ss_hot |
+| Slave wake (stretch) | <= 200 ns | 67.8 ns | schematic | ss_cold |
+| Slave standby (stretch) | <= 50 nA | 3.0 nA | schematic | ff_hot |
 
-The project holds rows of its own as well. In signoff/column.toml: the neighbours of a pixel at
-1.5 uA read an efficiency of 0.9934 at least (limit 0.99), that pixel's INT stays at 0.267 V or
-above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of phase margin at
-least (limit 45), all on the extracted quad. COL stays within 10.9 mV of VCOL in the clock after
-the master wakes (limit 20 mV, master_wake, schematic master, slave and bias), the master's middle
-read sits within 0.68 mV of the line through its ends (limit 2 mV, master_step, schematic), and
-reads 0 and 1 sit up to 2.76 mV off the line through the other reads (limit 2 mV, pending).
-signoff/crossings.toml holds three cases found at the crossings of the supply, temperature and
-capacitor ranges (its own corners), and signoff/quad.toml the quad's DRC, LVS and its efficiency
-row on the extracted layout (60 um x 60 um at a 30 um pixel pitch). quad.toml and crossings.toml
-end in `SIGNOFF PASS`, and column.toml in `SIGNOFF OPEN`, whose only open item is the pending row.
+The project holds rows of its own as well. In signoff/column.toml: the column draws 0.969 uW a
+pixel at worst over the four corners (ff_hot, limit 1 uW, extracted quads), the neighbours of a
+pixel at 1.5 uA read an efficiency of 0.9934 at least (limit 0.99), that pixel's INT stays at
+0.267 V or above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of phase
+margin at least (limit 45), all on the extracted quad. COL stays within 15.8 mV of VCOL from CW's
+rise, through the COL hold's release, to the start of clock 2 (limit 20 mV, master_wake,
+schematic master, slave and bias), the master's middle read sits within 0.73 mV of the line
+through its ends (limit 2 mV, master_step, schematic), reads 0 and 1 sit up to 4.71 mV off the
+line through the other reads (limit 2 mV, pending), and the master holds 740 uV rms of noise in
+phase B at ff_hot (limit 400 uV, noise_master, schematic, pending). signoff/crossings.toml holds
+three cases found at the crossings of the supply, temperature and capacitor ranges (its own
+corners), and signoff/quad.toml the quad's DRC, LVS and its efficiency row on the extracted layout
+(60 um x 60 um at a 30 um pixel pitch). The power is 12.99 uW a column at tt and 15.50 uW at
+ff_hot (`make power`): quads 3.51 and 4.11, master 3.89 and 4.82, slave 2.23 and 2.65, bias block
+1.01 and 1.18, 43 line drivers 1.91 and 2.49, and the reference and bias pins the rest.
 
 The column's real-number model (model/column.sv) takes its parameters from block runs at each
-corner in the bench model_match, and the sequencer's power (41.1 uW at 5 MHz, fast corner, from
+corner in the bench model_match, and the sequencer's power (43.4 uW at 5 MHz, fast corner, from
 the flow's report) is listed apart from the column's, because one sequencer serves a whole
-array. The read noise is estimated from .noise runs at about 4100 electrons rms at INT (ff_hot),
-an estimate because ngspice has no periodic noise analysis. Planted faults, each caught: a slave
-cascode gate on the wrong net (slave_settling), Ca drawn at half its area, which nearly doubles
-the model's master gain (master_bow on master_step), VALID raised a frame early (logic_bench), and a
-broken strap in the quad's layout (LVS).
+array. The read noise is estimated from .noise runs at about 3500 electrons rms at INT (ff_hot,
+`make noise`), an estimate because ngspice has no periodic noise analysis. Planted faults, each
+caught: a slave cascode gate on the wrong net (slave_settling), Ca drawn at half its area, which
+nearly doubles the model's master gain (master_bow on master_step), VALID raised a frame early
+(logic_bench), and a broken strap in the quad's layout (LVS).
 
 ## Set-up and use
 
@@ -103,7 +108,7 @@ Targets outside CI, each with its results in doc/design_notes.rst or doc/datashe
 | `make layout_png` | doc/quad_layout.png from the drawn quad |
 | `make flow` | the sequencer through the stock OpenROAD flow (also in CI, as the bench sequencer_flow) |
 | `make records` | model_match at every corner, then the model's transfer curve from 0 to 450 nA and a hundred frames with a mode change |
-| `make power` | the column's power by block at tt |
+| `make power` | the column's power by block at tt and ff_hot |
 | `make noise` | the read-noise estimate from .noise runs at every corner |
 | `make timing_png`, `make efficiency_png`, `make transfer_png` | the datasheet's timing diagram, efficiency against current and transfer curve (after `make records` and `make column`) |
 
