@@ -20,7 +20,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=NCX}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VCOL}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=SRC}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {weak inversion; 8 um2 each, so their flicker stays under the thermal noise of the band} 480 60 0 0 0.2 0.2 {}
+T {weak inversion; 8 um2 each, against 1 um2 before, for their flicker} 480 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Min_n L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=NCD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=COL}
@@ -42,13 +42,13 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDDO}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {0.35 um, so X idles low enough to swing up at 1.62 V and the output keeps its gain low in the range} 1680 60 0 0 0.2 0.2 {}
+T {0.35 um, so X idles low enough to swing up at 1.62 V and the stage keeps its gain at the bottom of the range} 1680 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mout_n L=0.25 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=G2}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=NS}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {about 1.3 uA idle, 9 x Mqbias while G2 holds its refresh level} 1980 60 0 0 0.2 0.2 {}
+T {about 1.5 uA idle, 9 x Mqbias while G2 holds its refresh level} 1980 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cq W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l33 lab=G2}
 C {lab_pin.sym} 0 330 0 0 {name=l34 lab=X}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1220 -330 0 0 {name=l1119 lab=VSS}
 C {lab_pin.sym} 1180 -300 0 0 {name=l1120 lab=VCAS}
 C {lab_pin.sym} 1220 -270 0 0 {name=l1121 lab=VSS}
 C {lab_pin.sym} 1220 -300 0 0 {name=l1122 lab=VSS}
-T {filters the cascode gates above about 100 kHz} 1080 -240 0 0 0.2 0.2 {}
+T {filters the cascode gates above about 1 MHz} 1080 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=Mboost_n L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l1135 lab=NT}
 C {lab_pin.sym} 1480 600 0 0 {name=l1136 lab=G2}
