@@ -124,9 +124,13 @@ cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 n
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
 minutes of analysis a corner. It now takes 9.3 to 9.7 minutes, four corners at a time on eight
-cores, and about 5 to 6 minutes at one corner alone. The last whole ``bash .ci/run`` on a clean
+cores, and about 5 to 6 minutes at one corner alone. A whole ``bash .ci/run`` on a clean
 clone with an empty HOME, with the three configurations and the unit tests, took 10.9 minutes on
-eight cores and 70.3 CPU-minutes (``/usr/bin/time``), so about 38 minutes on two cores. The quad's own benches stay under a minute, and test_mode, which
+eight cores and 70.3 CPU-minutes (``/usr/bin/time``) before the master was rebuilt. With the
+rebuilt master and the new line drivers the column bench takes 17.8 to 18.9 minutes of analysis a
+corner, and the whole CI run took 21.5 minutes on eight cores and 118.6 CPU-minutes (commit
+ce474ef), about an hour on two cores. This run did not find which of the two changes costs the
+time. The quad's own benches stay under a minute, and test_mode, which
 cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
 Bias kick at wake and sleep

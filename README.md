@@ -93,9 +93,11 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs, runs `make test` and prints its own
-CPU time. A whole CI run on a clean clone with an empty HOME took 10.9 minutes on eight cores and
-70.3 CPU-minutes (`/usr/bin/time`), of which the rows of column.toml took 9.8 minutes, the column
-bench 9.3 to 9.7 of them, and the planted faults 22 s. On two cores it would take about 38 minutes.
+CPU time. A whole CI run on a clean clone with an empty HOME took 21.5 minutes on eight cores and
+118.6 CPU-minutes (`/usr/bin/time`, commit ce474ef), of which the rows of column.toml took
+19.3 minutes, the column bench 17.8 to 18.9 of them, and the planted faults 48 s; quad.toml and
+crossings.toml ended in `SIGNOFF PASS` and column.toml in `SIGNOFF OPEN`, whose only open items
+are the two pending rows. On two cores it would take about an hour.
 Targets outside CI, each with its results in doc/design_notes.rst or doc/datasheet.rst:
 
 | Target | Runs |
