@@ -123,8 +123,8 @@ at 2 ns it read 0.71% read error and 0.747% nonlinearity at tt against 0.67% and
 cap at 10 ns, which took about 40% less time, so the bench caps the step at 10 ns.
 
 With the four quads extracted (about 740 fF of wiring capacitance each) the bench took 12 to 14
-minutes of analysis a corner. It now takes 9.3 to 9.7 minutes, four corners at a time on eight
-cores, and about 5 to 6 minutes at one corner alone. A whole ``bash .ci/run`` on a clean
+minutes of analysis a corner, then 9.3 to 9.7 minutes, four corners at a time on eight cores,
+and about 5 to 6 minutes at one corner alone. A whole ``bash .ci/run`` on a clean
 clone with an empty HOME, with the three configurations and the unit tests, took 10.9 minutes on
 eight cores and 70.3 CPU-minutes (``/usr/bin/time``) before the master was rebuilt. With the
 rebuilt master and the new line drivers the column bench takes 17.8 to 18.9 minutes of analysis a
