@@ -204,10 +204,10 @@ C {lab_pin.sym} 2420 -330 0 0 {name=l1145 lab=D}
 C {lab_pin.sym} 2380 -300 0 0 {name=l1146 lab=CW}
 C {lab_pin.sym} 2420 -270 0 0 {name=l1147 lab=DC}
 C {lab_pin.sym} 2420 -300 0 0 {name=l1148 lab=VSS}
-T {about 0.3 Mohm: with Cq, a zero that holds the unity-gain reset loop's margin} 780 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 900 -900 0 0 {name=Rq L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {three high-resistance poly segments in series, about 0.3 Mohm: with Cq, a zero that holds the unity-gain reset loop's margin; not the xhigh poly, whose model loses its temperature coefficient and is slow} 780 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -900 0 0 {name=Rq L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -930 0 0 {name=l1149 lab=GR}
-C {lab_pin.sym} 900 -870 0 0 {name=l1150 lab=VQ}
+C {lab_pin.sym} 900 -870 0 0 {name=l1150 lab=RQ1}
 C {lab_pin.sym} 880 -900 0 0 {name=l1151 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=Mcvq L=10 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l1152 lab=VSS}
@@ -215,15 +215,23 @@ C {lab_pin.sym} -20 -900 0 0 {name=l1153 lab=VQ}
 C {lab_pin.sym} 20 -870 0 0 {name=l1154 lab=VSS}
 C {lab_pin.sym} 20 -900 0 0 {name=l1155 lab=VSS}
 T {keeps VQ still while each reset refreshes G2, so no read leaves its trace in the next one's class-AB bias} -120 -840 0 0 0.2 0.2 {}
-T {slow the hold's gate edges to about 10 ns, so the master's reset loop takes the hold's charge as it lets go} 1680 -840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -900 0 0 {name=Rh L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {about 0.25 Mohm each: slow the hold's gate edges to several ns, so the master's reset loop takes the hold's charge as it lets go} 1680 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 -900 0 0 {name=Rh L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -930 0 0 {name=l1144 lab=COLH}
 C {lab_pin.sym} 1800 -870 0 0 {name=l1145 lab=HG}
 C {lab_pin.sym} 1780 -900 0 0 {name=l1146 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2100 -900 0 0 {name=Rh_b L=50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -900 0 0 {name=Rh_b L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -930 0 0 {name=l1147 lab=COLH_B}
 C {lab_pin.sym} 2100 -870 0 0 {name=l1148 lab=HG_B}
 C {lab_pin.sym} 2080 -900 0 0 {name=l1149 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -900 0 0 {name=Rq2 L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -930 0 0 {name=l1150 lab=RQ1}
+C {lab_pin.sym} 2400 -870 0 0 {name=l1151 lab=RQ2}
+C {lab_pin.sym} 2380 -900 0 0 {name=l1152 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -900 0 0 {name=Rq3 L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 -930 0 0 {name=l1153 lab=RQ2}
+C {lab_pin.sym} 2700 -870 0 0 {name=l1154 lab=VQ}
+C {lab_pin.sym} 2680 -900 0 0 {name=l1155 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=COL}
