@@ -812,7 +812,10 @@ avoid while the hold carries read 14 of the last frame. Attempts, each at the fo
 3. Hold of low-Vt devices, W=8 L=0.35, and a reset gate of one unit, which no longer fights a
    hold: 14.8 and 16.6 mV at tt and ss_cold, then 26 mV at ff_hot once the master's offset in
    reset (13 mV there) moved COL as the hold let go.
-4. First-stage loads 2 um long and 0.3 Mohm in the hold's gate lines: 10.8 to 15.8 mV, kept.
+4. First-stage loads 2 um long and 0.3 Mohm in the hold's gate lines: 10.8 to 15.8 mV, kept. The
+   resistors were first drawn on the xhigh poly, whose model in ngspice loses its temperature
+   coefficient and is slow, and are now on the high-resistance poly (0.25 Mohm each, and G2's
+   refresh resistor as three segments in series).
 
 The master's supply current, printed by the same bench, is 5.33 uA awake and 0.14 uA asleep at tt,
 and 5.60 and 0.15 uA at ff_hot.
@@ -865,7 +868,7 @@ Power by branch
 
 The blocks' power comes from ``make power`` at tt and ff_hot (the column bench with each group of
 blocks on its own supply, extracted quads): 12.99 uW a column at tt (0.812 uW a pixel) and
-15.50 uW at ff_hot (0.969 uW a pixel). The branches come from the operating points of master_loop
+15.52 uW at ff_hot (0.970 uW a pixel). The branches come from the operating points of master_loop
 (phase A and B) and of the bias block in master_wake, slave_wake's saved device currents, and the
 line driver bench. The master and slave are awake 19 of the 40 clocks.
 
@@ -892,7 +895,7 @@ line driver bench. The master and slave are awake 19 of the 40 clocks.
      - 1.96 uA, 3.88 uW
    * - Master, make power
      - 3.89 uW
-     - 4.82 uW
+     - 4.84 uW
    * - Slave, awake (tail 0.76, fold 0.39, output mirror 0.74, boosters 0.71 uA at tt)
      - 2.60 uA, 2.22 uW
      - 2.72 uA, 2.56 uW
@@ -906,8 +909,8 @@ line driver bench. The master and slave are awake 19 of the 40 clocks.
      - 1.01 uW
      - 1.18 uW
    * - 43 line drivers (loads' C V^2, internal energy 73 fJ a cycle at tt, leakage under 0.1 nA)
-     - 1.91 uW
-     - 2.49 uW
+     - 1.92 uW
+     - 2.50 uW
    * - Four quads (unchanged)
      - 3.51 uW
      - 4.11 uW
@@ -915,7 +918,7 @@ line driver bench. The master and slave are awake 19 of the 40 clocks.
      - 0.43 uW
      - 0.24 uW
 
-The master's remainder over its static branches, 0.48 uW at tt and 0.94 uW at ff_hot, is the
+The master's remainder over its static branches, 0.48 uW at tt and 0.96 uW at ff_hot, is the
 charge that its output stage moves into the hold capacitor and Ca at each transfer and at each
 hold's step in phase A, about 0.7 pF a step over the column's swings of 0.1 to 0.5 V (about
 3 pC a frame at tt, 0.7 uW), and the slewing current of its class-AB stage; no other branch of the

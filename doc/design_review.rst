@@ -331,7 +331,7 @@ figures come from the whole run of ``signoff run signoff/column.toml`` after the
      - The line drivers leaked 2.5 times their tt figure at ff_hot.
      - Closed
      - Every PMOS of the driver is high Vt and the delay device is thick oxide.
-     - The line driver bench at every corner (break-before-make 1.36 ns at ff_hot); 2.49 uW for
+     - The line driver bench at every corner (break-before-make 1.36 ns at ff_hot); 2.50 uW for
        43 drivers at ff_hot in ``make power``.
    * - R32
      - The master held 778 uV in phase B.
@@ -382,5 +382,5 @@ figures come from the whole run of ``signoff run signoff/column.toml`` after the
    * - R40
      - The 1.0 uW row at ff_hot was out of reach with the master's landed current.
      - Closed
-     - Master 4.82 uW, line drivers 2.49 uW and slave 2.65 uW a column at ff_hot.
+     - Master 4.84 uW, line drivers 2.50 uW and slave 2.65 uW a column at ff_hot.
      - Row power_every_corner at every corner.

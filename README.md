@@ -63,9 +63,9 @@ line through the other reads (limit 2 mV, pending), and the master holds 740 uV 
 phase B at ff_hot (limit 400 uV, noise_master, schematic, pending). signoff/crossings.toml holds
 three cases found at the crossings of the supply, temperature and capacitor ranges (its own
 corners), and signoff/quad.toml the quad's DRC, LVS and its efficiency row on the extracted layout
-(60 um x 60 um at a 30 um pixel pitch). The power is 12.99 uW a column at tt and 15.50 uW at
-ff_hot (`make power`): quads 3.51 and 4.11, master 3.89 and 4.82, slave 2.23 and 2.65, bias block
-1.01 and 1.18, 43 line drivers 1.91 and 2.49, and the reference and bias pins the rest.
+(60 um x 60 um at a 30 um pixel pitch). The power is 12.99 uW a column at tt and 15.52 uW at
+ff_hot (`make power`): quads 3.51 and 4.11, master 3.89 and 4.84, slave 2.23 and 2.65, bias block
+1.01 and 1.18, 43 line drivers 1.92 and 2.50, and the reference and bias pins the rest.
 
 The column's real-number model (model/column.sv) takes its parameters from block runs at each
 corner in the bench model_match, and the sequencer's power (43.4 uW at 5 MHz, fast corner, from
