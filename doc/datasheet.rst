@@ -536,344 +536,6 @@ notes (Power by branch) give each block's current by branch, awake and asleep.
 .. list-table::
    :header-rows: 1
 
-The master draws 5.33 uA awake and 0.14 uA asleep at tt, and 5.60 and 0.15 uA at ff_hot,
-in the same bench.
-
-The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
-inverting input stays at VCOL. The master and slave take their tails from bias lines of their own,
-NBM and NBS, so neither one's tail switch kicks the other's bias. It sleeps with the master and is in reset, a follower of VCOL,
-until CS closes in clock 2. While CW is low, switches stop its tail and boosters and open the
-refresh paths of the booster gates, which keep their working levels through the sleep.
-
-Performance
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - View
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Injection efficiency, least of 100 / 200 / 300 nA
-     - >= 0.99
-     - extracted quad
-     - 0.9955
-     - 0.9960
-     - 0.9958
-     - 0.9948
-   * - Injection loop phase margin, least (degrees)
-     - >= 45
-     - extracted quad
-     - 67.3
-     - 67.8
-     - 66.3
-     - 66.4
-   * - Tail loop phase margin, least (degrees)
-     - >= 45
-     - extracted quad
-     - 63.4
-     - 65.0
-     - 66.0
-     - 61.5
-   * - Pixel offset sigma, 30 samples (mV)
-     - <= 4
-     - extracted quad
-     - 3.15
-     - not run
-     - not run
-     - not run
-   * - Test-mode error at 200 nA, first frame that VALID marks (%)
-     - <= 2
-     - extracted quads, schematic bias
-     - 0.84
-     - 0.72
-     - 0.76
-     - 0.87
-   * - Neighbours' least efficiency, one pixel at 1.5 uA
-     - >= 0.99
-     - extracted quad
-     - 0.9938
-     - 0.9944
-     - 0.9945
-     - 0.9934
-   * - Lowest INT of the pixel at 1.5 uA (V)
-     - >= 0
-     - extracted quad
-     - 0.270
-     - 0.273
-     - 0.280
-     - 0.267
-   * - Master phase margin, lesser of two phases (degrees)
-     - >= 60
-     - schematic
-     - 71.6
-     - 76.3
-     - 77.5
-     - 63.1
-   * - Slave phase margin (degrees)
-     - >= 60
-     - schematic
-     - 80.0
-     - 79.8
-     - 80.0
-     - 80.4
-   * - Slave settling, 1 V to 1 mV (ns)
-     - <= 200
-     - schematic
-     - 128.1
-     - 139.9
-     - 139.1
-     - 139.7
-   * - Column read error (% of 1 V)
-     - <= 5
-     - extracted quads
-     - 0.45
-     - 1.75
-     - 1.80
-     - 1.25
-   * - Column nonlinearity (% of 1 V)
-     - <= 1
-     - extracted quads
-     - 0.06
-     - 0.35
-     - 0.20
-     - 0.11
-   * - Power per pixel (uW)
-     - <= 1 (tt: specification; every corner: project row)
-     - extracted quads
-     - 0.81
-     - 0.68
-     - 0.72
-     - 0.97
-   * - Slave wake (ns, stretch)
-     - <= 200
-     - schematic
-     - 41.2
-     - 67.8
-     - 42.3
-     - 60.2
-   * - Slave standby (nA, stretch)
-     - <= 50
-     - schematic
-     - 2.4
-     - 2.4
-     - 2.7
-     - 3.0
-   * - COL's excursion from VCOL from CW's rise to the start of clock 2 (mV, project row)
-     - <= 20
-     - schematic master, slave, bias
-     - 10.8
-     - 13.7
-     - 14.1
-     - 15.8
-   * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
-     - <= 2
-     - extracted quads
-     - 0.43
-     - 4.71
-     - 2.66
-     - 0.96
-   * - Master's middle read against the line through its ends (mV, project row)
-     - <= 2
-     - schematic
-     - 0.34
-     - 0.58
-     - 0.54
-     - 0.73
-   * - Master's held noise in phase B (uV rms, project row, pending)
-     - <= 400
-     - schematic
-     - 550
-     - 347
-     - 440
-     - 740
-   * - Model against transistors, INT at the end of the window (% of 1 V)
-     - <= 1
-     - model against the extracted quad
-     - 0.038
-     - 0.045
-     - 0.028
-     - 0.143
-
-The logic rows have no corner. The sequencer's self-checking bench (Icarus, RTL, with the column
-model; ``signoff run``) found no failure and no unknown output, and the sequencer's flow figures
-are under Power below.
-
-The column figures come from two frames of the whole column with its sequencer cosimulated in
-Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
-in an order that alternates low and high currents from read to read. "Extracted quads" in the
-View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 17.7 to 18.7 minutes of analysis a corner in the whole run behind these
-figures, four corners at a time on eight cores shared with two runs of ``make power``. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
-other corners were not run with mismatch.
-
-At the two slow corners the bus leans toward mid-range for the brightest and dimmest reads, by up
-to 17 mV for reads 0 and 1 (100 and 300 nA), so reads 0 and 1 sit up to 4.71 mV (ss_cold) off the
-line through the later reads, and the project row first_read (at most 2 mV) is not met and stands
-on the pending list with the figures above. Over all sixteen reads the nonlinearity is 0.35% at
-worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner holds, read 0.97% read
-error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1 (``make column_crossing``, extracted quads)
-before the master was rebuilt; it was not rerun.
-
-The rows of the crossings configuration (``signoff run signoff/crossings.toml``) hold three cases
-found at the crossings of the supply, temperature and capacitor ranges, on the master, the slave
-and the extracted quad, with their figures from ``signoff run signoff/crossings.toml`` after the
-master's rebuild. The design notes give the
-figures of ``make crossings`` from before the master's sleep was reworked; it was not rerun.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Crossing
-   * - Master's middle read against the line through its two ends (mV)
-     - <= 2
-     - 0.56
-     - ss_cold_lowcap
-   * - Slave's bus span error between holds 1 V apart at the top of the range (mV)
-     - <= 5
-     - 3.83
-     - ff_hot_lowv
-   * - A dark pixel's INT over its 2 us window (mV)
-     - <= 5
-     - 2.48
-     - ff_hot_lowv
-
-No row judges the figures below. They come from ``make extra`` (``signoff sim`` at each corner,
-schematic); master_step's bow is the project row master_bow above. The second column gives the target the
-design was held to.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - ITEST regulator phase margin, least of 100 / 200 / 300 nA (degrees)
-     - 50 or more
-     - 56.4
-     - 61.4
-     - 57.2
-     - 50.6
-   * - Master settling to 1 mV after TX closes (ns)
-     - about 100 (phase B)
-     - 90.3
-     - 125.1
-     - 106.3
-     - 81.5
-   * - Line driver break-before-make (ns)
-     - at least 1
-     - 2.16
-     - 3.92
-     - 3.60
-     - 1.36
-   * - Line driver output skew (ps)
-     - 
-     - 10
-     - 53
-     - 39
-     - 19
-   * - Line driver energy per cycle with 50 fF on each output (fJ)
-     - 
-     - 397
-     - 319
-     - 321
-     - 492
-   * - Line driver leakage, worse of IN high and IN low (nA)
-     - 4 or less
-     - 0.05
-     - 0.02
-     - 0.03
-     - 0.39
-
-The master's settling figure is from before its rebuild; the rebuilt master ends phase B 0.65 mV
-(tt) to 6.2 mV (ss_cold) from its level 300 ns later (master_step, schematic). The master's
-benches load COL with 165 fF, as the column does.
-
-Efficiency against current
---------------------------
-
-.. image:: efficiency.png
-
-Injection efficiency of the extracted quad, least of its four pixels, from 50 to 350 nA at each
-corner (``make efficiency_png``). It is lowest at ff_hot, where it falls at both ends of the
-range: at 50 nA the fixed loss at DET weighs most, and at 350 nA INT ends near the overflow
-device's knee.
-
-Modes
------
-
-**Test mode.** With TEST_EN asserted, each pixel's test NMOS sinks a copy of ITEST from its DET
-node, so an unbonded pixel integrates as a bonded one would at the same current. An unbonded
-pixel idles with its amplifier output about 0.5 V below its level at 200 nA. After TEST_EN rises,
-the test gate line charges in a few microseconds and the regulated tail's reserve lifts the
-amplifier outputs, and test mode reads within 1% of normal mode 8 us after TEST_EN at every
-corner. The first window after TEST_EN opens 2.5 us after it and reads wrong, so that frame is
-void. The test-mode row is measured in the first frame that VALID marks, whose first window opens
-10.5 us after TEST_EN.
-
-**Void frames.** VALID is low for one frame after RST_N is released and for one frame after each
-TEST_EN change, in either direction. A user reads only frames that VALID marks.
-
-**Over range.** A pixel far over full scale (1.5 uA was simulated) keeps its DET at VREF: its
-overflow device supplies the current that its capacitor can no longer give, with INT held about
-30 mV above DET, and its amplifier branch takes the extra current from the tail's reserve, so its
-neighbours in the quad read as before (efficiency at least 0.9934). Once its current returns to
-200 nA, the pixel reads within 1.3% of 1 V in the first frame whose window opens after the return
-and within 0.01% in the next one (``make recovery``, extracted quad).
-
-Mismatch
---------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (tt, extracted quad, 30 samples)
-     - Value
-     - Run
-   * - Offset sigma between two pixels of a quad, draw used by CI
-     - 3.15 mV
-     - signoff run signoff/column.toml
-   * - Offset sigma, second draw
-     - 2.73 mV
-     - make mismatch
-   * - Injection efficiency at 100 nA, least of 120 pixels
-     - 0.9887
-     - make mismatch
-   * - Injection efficiency at 100 nA, sigma of one pixel
-     - 0.0027
-     - make mismatch
-
-The offsets are untrimmed. The offset of DET against DCOM drives current through the detector's
-10 Mohm, so it sets the efficiency of the worst pixels of an array: each millivolt costs 0.1% at
-100 nA, and about 2% of the pixels read below 0.99 at 100 nA.
-
-``make mismatch``, ``make efficiency_png`` and ``make recovery`` ran on the quad before COL's drop
-was moved away from the reset rows and were not rerun. The quad's rows in the last whole run
-(efficiency, offset with the CI draw, over range, loop margins) read the same as before the move.
-
-Power
------
-
-Power counts VDD times the frame-average current drawn from VDD and from every reference and
-bias pin (a sunk current counting as drawn), less the sixteen detector currents. The breakdown
-comes from a copy of the column bench in which each group of blocks draws from its own 0 V source
-off VDD (``make power`` at tt and ff_hot, extracted quads, the other blocks from their
-schematics); its totals, 0.812 and 0.970 uW a pixel, are the column bench's to 0.03%. The design
-notes (Power by branch) give each block's current by branch, awake and asleep.
-
-.. list-table::
-   :header-rows: 1
-
    * - Part (one column)
      - tt (uW)
      - ff_hot (uW)
@@ -882,7 +544,7 @@ notes (Power by branch) give each block's current by branch, awake and asleep.
      - 4.11
    * - Master
      - 3.89
-     - 4.82
+     - 4.84
    * - Slave
      - 2.23
      - 2.65
@@ -890,8 +552,8 @@ notes (Power by branch) give each block's current by branch, awake and asleep.
      - 1.01
      - 1.18
    * - 43 line drivers
-     - 1.91
-     - 2.49
+     - 1.92
+     - 2.50
    * - VRST, less the sixteen detector currents (3.2 uA)
      - 0.04
      - -0.15
@@ -900,7 +562,7 @@ notes (Power by branch) give each block's current by branch, awake and asleep.
      - 0.39
    * - Total
      - 12.99 (0.812 a pixel)
-     - 15.50 (0.969 a pixel)
+     - 15.52 (0.970 a pixel)
 
 The master draws 5.33 uA awake and 0.14 uA asleep at tt (master_wake), of which its static
 branches are 3.84 uA awake; the rest is the charge that it moves into the hold capacitor and Ca at
