@@ -197,8 +197,8 @@ and G2 stay near their working levels, and the VCAS and VQ stack stays on (0.14 
 sequencer's COL_HOLD line holds COL at VCOL through a low-Vt transmission gate from clock 19
 through clock 0, and lets go at the start of clock 1, a clock after CW rises and a clock before
 the first transfer, so the awake master's reset loop alone sets COL. COL stays within 10.8 to
-15.8 mV of VCOL from CW's rise to the start of clock 2 (master_wake, schematic master, slave and
-bias). The master draws 5.33 uA awake and 0.14 uA asleep at tt, and 5.60 and 0.15 uA at ff_hot,
+16.0 mV of VCOL from CW's rise to the start of clock 2 (master_wake, schematic master, slave and
+bias). The master draws 5.33 uA awake and 0.14 uA asleep at tt, and 5.64 and 0.14 uA at ff_hot,
 in the same bench.
 
 The slave holds each read on one of two hold capacitors and flips it into its own feedback, so its
@@ -272,10 +272,10 @@ Performance
    * - Master phase margin, lesser of two phases (degrees)
      - >= 60
      - schematic
-     - 71.6
-     - 76.3
-     - 77.5
-     - 63.1
+     - 70.3
+     - 75.3
+     - 76.4
+     - 62.0
    * - Slave phase margin (degrees)
      - >= 60
      - schematic
@@ -294,16 +294,16 @@ Performance
      - <= 5
      - extracted quads
      - 0.45
-     - 1.75
+     - 1.78
      - 1.80
-     - 1.25
+     - 1.28
    * - Column nonlinearity (% of 1 V)
      - <= 1
      - extracted quads
-     - 0.06
-     - 0.35
-     - 0.20
-     - 0.11
+     - 0.04
+     - 0.34
+     - 0.19
+     - 0.15
    * - Power per pixel (uW)
      - <= 1 (tt: specification; every corner: project row)
      - extracted quads
@@ -329,23 +329,23 @@ Performance
      - <= 20
      - schematic master, slave, bias
      - 10.8
-     - 13.7
-     - 14.1
-     - 15.8
+     - 13.6
+     - 14.3
+     - 16.0
    * - Reads 0 and 1 against the line through reads 2 to 15 (mV, project row, pending)
      - <= 2
      - extracted quads
-     - 0.43
-     - 4.71
-     - 2.66
-     - 0.96
+     - 0.48
+     - 4.34
+     - 2.61
+     - 1.00
    * - Master's middle read against the line through its ends (mV, project row)
      - <= 2
      - schematic
-     - 0.34
-     - 0.58
-     - 0.54
-     - 0.73
+     - 0.35
+     - 0.65
+     - 0.60
+     - 0.72
    * - Master's held noise in phase B (uV rms, project row, pending)
      - <= 400
      - schematic
@@ -369,14 +369,14 @@ The column figures come from two frames of the whole column with its sequencer c
 Icarus, its four quads extracted, and sixteen detector currents from 100 to 300 nA, 13.3 nA apart,
 in an order that alternates low and high currents from read to read. "Extracted quads" in the
 View column means that every quad is the extracted layout and the other blocks are schematics.
-The column bench took 17.7 to 18.7 minutes of analysis a corner in the whole run behind these
-figures, four corners at a time on eight cores shared with two runs of ``make power``. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
+The column bench took 14.5 to 15.5 minutes of analysis a corner in the CI run behind these
+figures (commit 9336eef), four corners at a time on eight cores. The pixel offset row is judged at tt with 30 fixed-seed samples, and the
 other corners were not run with mismatch.
 
 At the two slow corners the bus leans toward mid-range for the brightest and dimmest reads, by up
-to 17 mV for reads 0 and 1 (100 and 300 nA), so reads 0 and 1 sit up to 4.71 mV (ss_cold) off the
+to 17 mV for reads 0 and 1 (100 and 300 nA), so reads 0 and 1 sit up to 4.34 mV (ss_cold) off the
 line through the later reads, and the project row first_read (at most 2 mV) is not met and stands
-on the pending list with the figures above. Over all sixteen reads the nonlinearity is 0.35% at
+on the pending list with the figures above. Over all sixteen reads the nonlinearity is 0.34% at
 worst. The whole column at ff, 1.62 V, 70 C, a crossing that no CI corner holds, read 0.97% read
 error, 0.20% nonlinearity and 1.83 mV on reads 0 and 1 (``make column_crossing``, extracted quads)
 before the master was rebuilt; it was not rerun.
@@ -396,7 +396,7 @@ figures of ``make crossings`` from before the master's sleep was reworked; it wa
      - Crossing
    * - Master's middle read against the line through its two ends (mV)
      - <= 2
-     - 0.56
+     - 0.59
      - ss_cold_lowcap
    * - Slave's bus span error between holds 1 V apart at the top of the range (mV)
      - <= 5
@@ -656,7 +656,9 @@ photocurrent's shot noise (about 1580 electrons at 200 nA) is signal noise and i
      - 3204
      - 3503
 
-The master in phase B holds 550 uV rms at tt (740 uV at ff_hot) and still leads, followed by the
+The table is from ``make noise`` before the master's poly resistors moved to the high-resistance
+poly; noise_master reads the same held noise in the CI run of commit 9336eef. The master in phase
+B holds 550 uV rms at tt (740 uV at ff_hot) and still leads, followed by the
 shared amplifier, of whose noise 93% lies below 1 MHz, inside the injection loop's band. The
 master's held noise is its first stage's noise over the closed-loop band of phase B (10.4 MHz at
 tt), which the Miller capacitor sets, and not the kT/C of its 0.35 pF hold capacitor, about
@@ -786,7 +788,9 @@ from ``make records``, which runs model_match at the four corners.
 .. image:: transfer.png
 
 The model's bus against detector current at each corner (``make records``), with the column
-bench's sixteen reads at tt on transistors from the last whole run (doc/plot_transfer.py).
+bench's sixteen reads at tt on transistors (doc/plot_transfer.py), both from before the master was
+rebuilt; ``make records`` and the plot were not rerun after it. model_match in the CI run of the
+rebuilt column (commit 9336eef) reads 0.038% (tt) to 0.143% (ff_hot).
 
 The records below run on the model with each corner's parameters (``make records``). The transfer
 curve steps from 0 to 450 nA by 5 nA. The long run is a hundred frames from RST_N with unbonded
@@ -856,7 +860,7 @@ Column waveforms
 .. image:: column_tt.png
 
 The bus and the integration node of read 1 (300 nA) over the last frame of the column bench at
-tt in the last whole run (doc/plot_column.py; extracted quads, master, slave and bias from their
+tt in the CI run of commit 9336eef (doc/plot_column.py; extracted quads, master, slave and bias from their
 schematics). In clock 2 the bus carries read 15 of the previous frame, and read 0 follows.
 
 Layout of the quad

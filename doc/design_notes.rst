@@ -127,10 +127,12 @@ minutes of analysis a corner, then 9.3 to 9.7 minutes, four corners at a time on
 and about 5 to 6 minutes at one corner alone. A whole ``bash .ci/run`` on a clean
 clone with an empty HOME, with the three configurations and the unit tests, took 10.9 minutes on
 eight cores and 70.3 CPU-minutes (``/usr/bin/time``) before the master was rebuilt. With the
-rebuilt master and the new line drivers the column bench takes 17.8 to 18.9 minutes of analysis a
-corner, and the whole CI run took 21.5 minutes on eight cores and 118.6 CPU-minutes (commit
-ce474ef), about an hour on two cores. This run did not find which of the two changes costs the
-time. The quad's own benches stay under a minute, and test_mode, which
+rebuilt master and the new line drivers the column bench took 17.8 to 18.9 minutes of analysis a
+corner while the master's three poly resistors were on the xhigh poly, whose model is slow, and
+the whole CI run took 21.5 minutes (commit ce474ef). On the high-resistance poly the column bench
+takes 14.5 to 15.5 minutes a corner and the whole CI run took 17.9 minutes on eight cores and
+112.4 CPU-minutes (commit 9336eef), about an hour on two cores. The bench's time-out is 30
+minutes. The quad's own benches stay under a minute, and test_mode, which
 cosimulates the sequencer for 24 us with five quads, takes about 1.5 minutes.
 
 Bias kick at wake and sleep
@@ -443,7 +445,8 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
    sleeps, the reset loop alone sets COL in phase A, and the master and slave draw their tails
    from lines of their own (NBM and NBS). In the whole run of ``signoff run
    signoff/column.toml`` that followed, first_read_mv read 0.43 mV at tt, 4.71 mV at ss_cold,
-   2.66 mV at ss_hot and 0.96 mV at ff_hot. At the two slow corners the reads lean toward
+   2.66 mV at ss_hot and 0.96 mV at ff_hot, and 0.48, 4.34, 2.61 and 1.00 mV in the CI run of
+   commit 9336eef, after the master's resistors moved to the high-resistance poly. At the two slow corners the reads lean toward
    mid-range by up to 17 mV, most for reads 0 and 1 (100 and 300 nA), and the lean shrinks read
    by read as the currents close in, so it is not a gain error alone: at 1.62 V the transfer
    gate, the master and the slave each end their clocks shorter for a larger step. More phase-B
@@ -453,8 +456,8 @@ to 15, bus against current) was held by a project row at 2 mV. Every figure belo
 After the fifth change what remained was that memory at ss_cold and ff_hot, and a drift of about
 3 mV over the frame at ff_hot while NB settled after the wake. With NB's old 0.6 pF the column at
 ff_hot read 3.35 mV and with three times NB's bias current 5.55 mV, so neither was kept. After the
-sixth, ff_hot reads 0.96 mV and the slow corners carry the row, which stays on the pending list.
-Nonlinearity over all sixteen reads is 0.06% (tt) to 0.35% (ss_cold) in that run.
+sixth, ff_hot reads 1.00 mV and the slow corners carry the row, which stays on the pending list.
+Nonlinearity over all sixteen reads is 0.04% (tt) to 0.34% (ss_cold) in the CI run.
 
 Master wake
 -----------
@@ -765,20 +768,20 @@ PMOS is 0.35 um long, so X idles low enough to swing up at 1.62 V.
      - ss_hot
      - ff_hot
    * - Phase A margin, hold open (degrees)
-     - 71.6
-     - 76.3
-     - 77.5
-     - 63.1
+     - 70.3
+     - 75.3
+     - 76.4
+     - 62.0
    * - Phase B margin (degrees)
      - 86.4
      - 96.6
      - 96.6
      - 79.3
    * - Middle read against its ends (master_bow_mv)
-     - 0.34
-     - 0.58
-     - 0.54
-     - 0.73
+     - 0.35
+     - 0.65
+     - 0.60
+     - 0.72
    * - End of phase B against 300 ns later (mV)
      - 0.65
      - 6.2
@@ -790,8 +793,9 @@ PMOS is 0.35 um long, so X idles low enough to swing up at 1.62 V.
      - 440
      - 740
 
-At the crossings master_loop reads 67.2 to 76.9 degrees and master_step bows 0.23 to 0.56 mV
-(``signoff sim signoff/crossings.toml master_loop master_step``).
+At the crossings master_loop reads 66.3 to 75.2 degrees and master_step bows 0.24 to 0.59 mV
+(``signoff sim signoff/crossings.toml master_loop master_step``). The table's figures are from the
+CI run of commit 9336eef, with the poly resistors of the last attempt below.
 
 Master wake with the hold released
 ----------------------------------
@@ -817,8 +821,9 @@ avoid while the hold carries read 14 of the last frame. Attempts, each at the fo
    coefficient and is slow, and are now on the high-resistance poly (0.25 Mohm each, and G2's
    refresh resistor as three segments in series).
 
-The master's supply current, printed by the same bench, is 5.33 uA awake and 0.14 uA asleep at tt,
-and 5.60 and 0.15 uA at ff_hot.
+With those resistors the row reads 10.8 to 16.0 mV in the CI run of commit 9336eef. The master's
+supply current, printed by the same bench, is 5.33 uA awake and 0.14 uA asleep at tt, and 5.64
+and 0.14 uA at ff_hot.
 
 The master's held noise
 -----------------------

@@ -302,7 +302,7 @@ Fourth round
 
 The fifth and sixth rounds of the plan's review found the faults below in the landed master and
 in the plan for its rebuild. Each is now closed or pending with the run that covers it; the
-figures come from the whole run of ``signoff run signoff/column.toml`` after the rebuild
+figures come from the CI run of commit 9336eef after the rebuild
 (schematic master, slave, bias and line drivers, extracted quads) unless a row says otherwise.
 
 .. list-table::
@@ -325,7 +325,7 @@ figures come from the whole run of ``signoff run signoff/column.toml`` after the
      - Power rose to 0.952 uW a pixel at tt and 1.397 uW at ff_hot with nothing holding it.
      - Closed
      - Master, line drivers and slave rebuilt for current; every block explained by branch.
-     - Row power_every_corner: 0.812 uW at tt, 0.969 uW at ff_hot; ``make power`` at tt and
+     - Row power_every_corner: 0.812 uW at tt, 0.970 uW at ff_hot; ``make power`` at tt and
        ff_hot (design notes, Power by branch).
    * - R31
      - The line drivers leaked 2.5 times their tt figure at ff_hot.
@@ -342,12 +342,12 @@ figures come from the whole run of ``signoff run signoff/column.toml`` after the
      - master_wake read the hold rather than the master's wake.
      - Closed
      - The window runs from CW's rise through the hold's release to the start of clock 2.
-     - Row master_wake: 10.8 to 15.8 mV at the four corners.
+     - Row master_wake: 10.8 to 16.0 mV at the four corners.
    * - R34
      - The master's and slave's tails shared NB and kicked it at each CW edge.
      - Closed
      - NBM for the master and NBS for the slave, each a full unit diode.
-     - The column's first_read and linearity at ff_hot (0.96 mV and 0.11%).
+     - The column's first_read and linearity at ff_hot (1.00 mV and 0.15%).
    * - R35
      - ``make column`` stopped on a clean clone for want of the quad's layout.
      - Closed
@@ -359,7 +359,7 @@ figures come from the whole run of ``signoff run signoff/column.toml`` after the
      - Closed
      - A zero from G2's refresh resistor and its coupling capacitor, and a tail of which 12 units
        run in phase B only; the benches leave the hold open while awake.
-     - Locked row master_phase_margin: 63.1 degrees at ff_hot, 67.2 at worst at the crossings.
+     - Locked row master_phase_margin: 62.0 degrees at ff_hot, 66.3 at worst at the crossings.
    * - R37
      - A wake window to the transfer takes read 0's transfer, and a release from CW alone leaves
        COL unheld at wake.

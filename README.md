@@ -27,20 +27,20 @@ from the whole `signoff run signoff/column.toml` at the four corners of the lock
 (tt, ss_cold, ss_hot, ff_hot), which leaves its table in build/signoff/column/spec/table.md;
 doc/datasheet.rst gives every corner. Rows not met, and parts not built yet, are listed in
 signoff/pending, which holds two project rows: reads 0 and 1 of a frame against the line through
-the other reads (first_read, at most 2 mV), at 4.71 mV at worst after six recorded attempts, and
+the other reads (first_read, at most 2 mV), at 4.34 mV at worst after six recorded attempts, and
 the master's held noise (master_noise, at most 400 uV), at 740 uV at worst after four. Every row
 of the specification is met.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
 | Injection efficiency | >= 0.99 | 0.9948 | extracted quad | ff_hot, 100 nA |
-| Linearity | <= 1% of 1 V | 0.35% | extracted quads | ss_cold |
+| Linearity | <= 1% of 1 V | 0.34% | extracted quads | ss_cold |
 | Pixel offset (sigma, 30 samples) | <= 4 mV | 3.15 mV | extracted quad | tt |
 | Test mode, first frame that VALID marks | <= 2% | 0.87% | extracted quads | ff_hot |
 | Slave settling, 1 V to 1 mV | <= 200 ns | 139.9 ns | schematic | ss_cold |
 | Power per pixel | <= 1 uW | 0.81 uW | extracted quads | tt |
 | Injection loop phase margin | >= 45 degrees | 66.3 | extracted quad | ss_hot, 100 nA |
-| Master phase margin | >= 60 degrees | 63.1 | schematic | ff_hot |
+| Master phase margin | >= 60 degrees | 62.0 | schematic | ff_hot |
 | Slave phase margin | >= 60 degrees | 79.8 | schematic | ss_cold |
 | Column read error, tt | <= 5% of 1 V | 0.45% | extracted quads | tt |
 | Column read error, every corner | <= 5% of 1 V | 1.80% | extracted quads | ss_hot |
@@ -51,14 +51,14 @@ of the specification is met.
 | Slave wake (stretch) | <= 200 ns | 67.8 ns | schematic | ss_cold |
 | Slave standby (stretch) | <= 50 nA | 3.0 nA | schematic | ff_hot |
 
-The project holds rows of its own as well. In signoff/column.toml: the column draws 0.969 uW a
+The project holds rows of its own as well. In signoff/column.toml: the column draws 0.970 uW a
 pixel at worst over the four corners (ff_hot, limit 1 uW, extracted quads), the neighbours of a
 pixel at 1.5 uA read an efficiency of 0.9934 at least (limit 0.99), that pixel's INT stays at
 0.267 V or above (limit 0 V), and the loop that holds the quad's tail has 61.5 degrees of phase
-margin at least (limit 45), all on the extracted quad. COL stays within 15.8 mV of VCOL from CW's
+margin at least (limit 45), all on the extracted quad. COL stays within 16.0 mV of VCOL from CW's
 rise, through the COL hold's release, to the start of clock 2 (limit 20 mV, master_wake,
-schematic master, slave and bias), the master's middle read sits within 0.73 mV of the line
-through its ends (limit 2 mV, master_step, schematic), reads 0 and 1 sit up to 4.71 mV off the
+schematic master, slave and bias), the master's middle read sits within 0.72 mV of the line
+through its ends (limit 2 mV, master_step, schematic), reads 0 and 1 sit up to 4.34 mV off the
 line through the other reads (limit 2 mV, pending), and the master holds 740 uV rms of noise in
 phase B at ff_hot (limit 400 uV, noise_master, schematic, pending). signoff/crossings.toml holds
 three cases found at the crossings of the supply, temperature and capacitor ranges (its own
@@ -93,9 +93,9 @@ make test       # unit tests, then signoff run on signoff/column.toml, quad.toml
 
 The quad's layout is built by `make layout` (Magic, into build/layout) before any bench that holds
 a quad. CI runs `bash .ci/run`, which installs what it needs, runs `make test` and prints its own
-CPU time. A whole CI run on a clean clone with an empty HOME took 21.5 minutes on eight cores and
-118.6 CPU-minutes (`/usr/bin/time`, commit ce474ef), of which the rows of column.toml took
-19.3 minutes, the column bench 17.8 to 18.9 of them, and the planted faults 48 s; quad.toml and
+CPU time. A whole CI run on a clean clone with an empty HOME took 17.9 minutes on eight cores and
+112.4 CPU-minutes (`/usr/bin/time`, commit 9336eef), of which the rows of column.toml took
+15.7 minutes, the column bench 14.5 to 15.5 of them, and the planted faults 47 s; quad.toml and
 crossings.toml ended in `SIGNOFF PASS` and column.toml in `SIGNOFF OPEN`, whose only open items
 are the two pending rows. On two cores it would take about an hour.
 Targets outside CI, each with its results in doc/design_notes.rst or doc/datasheet.rst:
