@@ -35,7 +35,7 @@ xtra_p mouta off topa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as
 xholda bota topa sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1 m=1
 xtrba_n bota on vcol 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrba_p bota off vcol vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G2 floats while the master is awake, so the operating point takes its refresh level through 1 Gohm
+* G2 is refreshed through Rq in phase A; 1 Gohm beside it changes nothing there
 rqa xa.g2 xa.vq 1g
 ia 0 xa.out dc 0 ac 0
 
@@ -48,7 +48,7 @@ ccolb colb 0 165f
 * loop's frequencies; 100 Mohm, because the leakage of the switches on COL and MOUT put 0.5 V across
 * 10 Gohm and 1 Gohm at ss_hot
 rdcb colb moutb 100meg
-* G2 floats while the master is awake, so the operating point takes its refresh level through 1 Gohm
+* G2 floats in phase B, so the operating point takes its refresh level through 1 Gohm
 rqb xb.g2 xb.vq 1g
 xtxb_n colb on intb 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxb_p colb off intb vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18

@@ -26,7 +26,7 @@ xa vdd 0 cola vcol mouta on off on off nb off on pbq master
 * COL as the column loads it: 40 fF of wire from the quads to the master and 31 fF of
 * extracted COL wiring in each of the four quads
 ccola cola 0 165f
-* G2 floats while the master is awake: its refresh level through a noiseless 1 Gohm
+* G2 is refreshed through Rq in phase A; a noiseless 1 Gohm beside it changes nothing there
 gqa xa.g2 xa.vq xa.g2 xa.vq 1n
 xtxa_n cola off inta 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtxa_p cola on inta vdd sky130_fd_pr__pfet_01v8_lvt W=2.8 L=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
