@@ -110,6 +110,12 @@ efficiency_png: deps netlists layout
 power: deps netlists sequencer layout
 	signoff sim signoff/column.toml column_power --corner tt,ff_hot --out build/power -j 2
 
+# the column from a 1 us supply ramp with RST_N held for the datasheet's hold, at the corner where PBQ
+# comes down slowest
+.PHONY: powerup
+powerup: deps netlists sequencer layout
+	signoff sim signoff/column.toml column_powerup --corner ss_hot --out build/powerup
+
 # the sequencer through the stock OpenROAD flow: slack, routing and power
 .PHONY: flow
 flow: deps

@@ -3,41 +3,18 @@ blocks draws VDD through its own 0 V source, and the column's power by block fro
 """
 
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure import power  # noqa: E402
-from measure.bench import BenchError, existing, read, setting, simulate, write  # noqa: E402
+from measure.bench import BenchError, existing, link_models, read, setting, simulate, write  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "column.sp")
 COLUMN = os.path.join(ROOT, "spice", "column.spice")
 TABLES = ("column.dat", "currents.dat")
 MINUTES = 28
-
-
-def link_models(text, folder):
-    """The column with $ROOT resolved in its d_cosim models.
-
-    ngspice lowers the case of a path in sim_args, and Icarus then finds no file, so each model
-    is linked into the run folder under a lower-case name and named from there, as for a deck.
-    """
-
-    def link(match):
-        target = existing(os.path.join(ROOT, match[2]))
-        name = "cosim_" + os.path.basename(target).lower()
-        place = os.path.join(folder, name)
-        if os.path.lexists(place):
-            os.remove(place)
-        os.symlink(target, place)
-        return f'{match[1]}./{name}"'
-
-    text = re.sub(r'(?im)(sim_args\s*=\s*\[\s*")\$(?:ROOT\b|\{ROOT\})/([^"]+)"', link, text)
-    if re.search(r"\$(ROOT\b|\{ROOT\})", text):
-        raise BenchError(f"{COLUMN} names $ROOT outside a d_cosim model's sim_args")
-    return text
 
 
 def main():
@@ -55,7 +32,7 @@ def main():
         print("column_power: " + ", ".join(f"{count} {group}" for group, count in counts.items()) + " on their own supply",
               file=sys.stderr)
         column = os.path.join(folder, "column.spice")
-        write(column, link_models(copy, folder))
+        write(column, link_models(copy, folder, ROOT))
 
         deck = os.path.join(folder, "column_power.sp")
         write(deck, power.power_deck(read(DECK), header, netlist, column, os.path.dirname(DECK)))

@@ -81,7 +81,8 @@ Pins
      - 5 MHz bench clock
    * - RST_N
      - digital in
-     - asynchronous reset of the sequencer, active low
+     - asynchronous reset of the sequencer, active low; after power-up held low for at least
+       35 us once the supply is at its level (Start-up)
    * - TEST_REQ
      - digital in
      - test-mode request, taken at clock 20 of a frame
@@ -172,8 +173,8 @@ the loop stable (tail_pm_deg, at least 61 degrees).
 
 Each pixel also has an overflow NMOS from VDD into INT. Its gate is the line VCL from the bias
 block, where a replica diode on VREF sets it, so the device conducts little until INT comes within
-about 0.2 V of DET, and holds INT 20 to 30 mV above DET at 1.5 uA (quad_overrange). A pixel far over range
-therefore keeps its loop and its DET, and its neighbours read as before.
+about 0.2 V of DET. A pixel far over range lets its DET fall below VREF, while its overflow device
+keeps INT above DET and its neighbours read as before (quad_overrange).
 
 At the end of a 300 nA window INT sits at 0.67 V at tt, 0.76 V at ss_cold and 0.55 V at ff_hot
 (low MIM), from VRST = 1.6 V (quad_efficiency, extracted quad). At tt the tail carries 325 nA,
@@ -484,11 +485,13 @@ void. The test-mode row is measured in the first frame that VALID marks, whose f
 10.5 us after TEST_EN.
 
 **Void frames.** VALID is low for one frame after RST_N is released and for one frame after each
-TEST_EN change, in either direction. A user reads only frames that VALID marks.
+TEST_EN change, in either direction. A user reads only frames that VALID marks. After power-up
+this holds only if RST_N was held low as Start-up asks: released sooner after a fast ramp, it
+lets VALID mark frames that read wrong.
 
-**Over range.** A pixel far over full scale (1.5 uA was simulated) keeps its DET at VREF: its
-overflow device supplies the current that its capacitor can no longer give, with INT held about
-30 mV above DET, and its amplifier branch takes the extra current from the tail's reserve, so its
+**Over range.** A pixel far over full scale (1.5 uA was simulated) lets its DET fall below VREF,
+while its overflow device supplies the current that its capacitor can no longer give and keeps
+INT above DET, and its amplifier branch takes the extra current from the tail's reserve, so its
 neighbours in the quad read as before (efficiency at least 0.9934). Once its current returns to
 200 nA, the pixel reads within 1.3% of 1 V in the first frame whose window opens after the return
 and within 0.01% in the next one (``make recovery``, extracted quad).
@@ -850,9 +853,19 @@ wrong, by up to 66.4 mV at ff_hot; VALID marks all three void.
 Start-up
 --------
 
-After power-up the master, the slave and the pixel loops need time to settle, so the frame that
-follows the first RST_N release is void, and VALID marks it so. The column bench starts from an
-operating point with every pixel in reset and measures the second frame.
+After power-up, hold RST_N low for at least 35 us from the moment that VDD, VDDD, the references
+and IBIAS reach their levels. PBQ is tied to VDD by its decoupling capacitor, so it rises with the
+supply and comes down only through the bias block's 100 nA; until it has settled, the quad tails
+and the master's stack are starved. If RST_N is released sooner after a fast ramp, frames that
+VALID marks read wrong.
+
+The hold comes from the column bench's deck started from a 1 us ramp of every supply, reference
+and bias with no operating point, at ss_hot, where PBQ comes down slowest of the four corners
+(``make powerup``: extracted quads, the other blocks from their schematics). PBQ comes within
+1 mV of its level 33.9 us after the ramp. With RST_N released 35.15 us after the ramp, VALID
+marks frames 2 and 3 after the release and not frame 1, and frames 1, 2 and 3 read within 0.20,
+0.24 and 0.22 mV of frame 4, read by read. The column bench itself starts from an operating point
+with every pixel in reset and measures the second frame.
 
 Column waveforms
 ----------------

@@ -254,7 +254,7 @@ branch let go of the tail. Each time the other branches' currents moved by tens 
 NREF, on about 0.7 pF of load gates, followed over a microsecond, so every neighbour's DET moved
 by several millivolts inside its window.
 
-An overflow NMOS from VDD into INT now holds INT about 30 mV above DET. Its gate first sat on AMP
+An overflow NMOS from VDD into INT now keeps INT above DET. Its gate first sat on AMP
 (a copy of Mint), which cost 0.3% of efficiency at ff_hot and 300 nA through its gate capacitance
 to the falling INT, so its gate moved to VCL, a line from a replica in the bias block (an NMOS
 diode on VREF fed by 100 nA). That fixed INT but not the neighbours (0.984 to 1.038 with the gate on AMP, 0.989 to 1.031 on

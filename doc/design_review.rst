@@ -114,7 +114,7 @@ were filed from a reading of the plan. Every case below held when it was simulat
      - The quad's tail is regulated: a shunt on TAIL, driven by the reference branch, holds the
        tail voltage and keeps a reserve of current for a branch that draws more, and the loads
        mirror a fixed bias. An overflow device from VDD into INT, with its gate on a replica
-       bias, holds INT about 30 mV above DET.
+       bias, keeps INT above DET.
      - Rows overrange_neighbours (at least 0.99) and overrange_int_floor (at least 0 V) of the
        column configuration, on quad_overrange at every corner; the loop that holds TAIL by
        the row tail_phase_margin.
@@ -384,3 +384,9 @@ figures come from the CI run of commit 9336eef after the rebuild
      - Closed
      - Master 4.84 uW, line drivers 2.50 uW and slave 2.65 uW a column at ff_hot.
      - Row power_every_corner at every corner.
+   * - R41
+     - After a fast supply ramp PBQ takes 33.9 us to settle within 1 mV; RST_N released
+       sooner let VALID mark frames that read wrong.
+     - Closed
+     - The datasheet holds RST_N low 35 us after power-up.
+     - ``make powerup`` at ss_hot.

@@ -56,3 +56,52 @@ def simulate(folder, deck, log, minutes=20):
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else (said[-1] if said else "nothing in the log")
         raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}), see {log}: {reason}")
+
+
+def column_deck(text, header, netlist, column_copy, bench_folder):
+    """The lines of the column deck for a run folder: its title, the corner's header and the cells'
+    netlist, then its own lines with spice/column.spice replaced by column_copy, every other
+    relative include made absolute from bench_folder, and its own supply parameter left out."""
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("the deck is empty")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    columns = 0
+    for line in lines[1:]:
+        # the header sets the corner's supply
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.IGNORECASE)
+        if include:
+            path = include[1]
+            if path.endswith("spice/column.spice"):
+                line = f".include {column_copy}"
+                columns += 1
+            elif not os.path.isabs(path):
+                line = f".include {os.path.normpath(os.path.join(bench_folder, path))}"
+        body.append(line)
+    if columns != 1:
+        raise BenchError(f"the deck includes spice/column.spice {columns} times")
+    return body
+
+
+def link_models(text, folder, root):
+    """A netlist with $ROOT resolved in its d_cosim models.
+
+    ngspice lowers the case of a path in sim_args, and Icarus then finds no file, so each model
+    is linked into the run folder under a lower-case name and named from there, as for a deck.
+    """
+
+    def link(match):
+        target = existing(os.path.join(root, match[2]))
+        name = "cosim_" + os.path.basename(target).lower()
+        place = os.path.join(folder, name)
+        if os.path.lexists(place):
+            os.remove(place)
+        os.symlink(target, place)
+        return f'{match[1]}./{name}"'
+
+    text = re.sub(r'(?im)(sim_args\s*=\s*\[\s*")\$(?:ROOT\b|\{ROOT\})/([^"]+)"', link, text)
+    if re.search(r"\$(ROOT\b|\{ROOT\})", text):
+        raise BenchError("the column names $ROOT outside a d_cosim model's sim_args")
+    return text

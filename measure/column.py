@@ -124,21 +124,22 @@ def column(table, name):
     return table[name]
 
 
-def reads(table):
-    """Per read k of the last frame: (bus sample, reference, Tint, Tw)."""
+def reads(table, back=0):
+    """Per read k of the last frame, or of the frame `back` frames before it: (bus sample,
+    reference, Tint, Tw)."""
     time = table["time"]
     half = value_at(time, column(table, "vdd"), time[-1]) / 2
     clock_edges = crossings(time, column(table, "clk"), half, True)
     results = []
     for k in range(READS):
         closes = crossings(time, column(table, f"tx{k}"), half, True)
-        if not closes:
-            raise MeasureError(f"TX{k} never closes")
-        close = closes[-1]
+        if len(closes) <= back:
+            raise MeasureError(f"TX{k} closes {len(closes)} times, too few for the frame {back} before the last")
+        close = closes[-1 - back]
         opens = [t for t in crossings(time, table[f"tx{k}"], half, False) if t > close]
         releases = [t for t in crossings(time, column(table, f"rstb{k}"), half, True) if t < close]
         if not opens:
-            raise MeasureError(f"TX{k} does not open after its last closing")
+            raise MeasureError(f"TX{k} does not open after its closing")
         if not releases:
             raise MeasureError(f"RST{k} is never released before TX{k} closes")
         release, opening = releases[-1], opens[0]
@@ -204,6 +205,18 @@ def power_per_pixel_uw(table, currents):
     return supply * (total - sum(currents)) / READS * 1e6
 
 
+def print_figures(who, figures):
+    """Prints each figure as 'name = value' and returns 0, or prints none and returns 1 if any is
+    not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{who}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments):
     if len(arguments) != 2:
         print("usage: python3 -m measure.column TABLE CURRENTS", file=sys.stderr)
@@ -227,13 +240,7 @@ def main(arguments):
     for k, (bus, reference, integrate, window) in enumerate(results):
         print(f"read{k}_bus_v = {bus:.6f}")
         print(f"read{k}_error_mv = {(bus - reference) * 1e3:.3f}")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure.column: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("measure.column", figures)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ import os
 import re
 import sys
 
-from measure import split
+from measure import bench, split
 from measure.column import MeasureError, READS, average, column, frame_window, read_currents, read_table
 
 GROUPS = {"quad": "quads", "master": "master", "slave": "slave", "bias": "bias", "line_driver": "drivers"}
@@ -198,26 +198,10 @@ def check_split(copy, instances, cell="column"):
 
 def power_deck(text, header, netlist, column_copy, bench_folder):
     """The column deck on the copied column, with the group currents saved and written to its table."""
-    lines = text.splitlines()
-    if not lines:
-        raise PowerError("the deck is empty")
-    body = [lines[0], f".include {header}", f".include {netlist}"]
-    columns = 0
-    for line in lines[1:]:
-        # the header sets the corner's supply
-        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
-            continue
-        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.IGNORECASE)
-        if include:
-            path = include[1]
-            if path.endswith("spice/column.spice"):
-                line = f".include {column_copy}"
-                columns += 1
-            elif not os.path.isabs(path):
-                line = f".include {os.path.normpath(os.path.join(bench_folder, path))}"
-        body.append(line)
-    if columns != 1:
-        raise PowerError(f"the deck includes spice/column.spice {columns} times")
+    try:
+        body = bench.column_deck(text, header, netlist, column_copy, bench_folder)
+    except bench.BenchError as error:
+        raise PowerError(str(error)) from None
 
     found = [line.split()[0] for line in body
              if re.match(r"x\S*\s", line, re.IGNORECASE) and line.split()[-1].lower() == "column"]

@@ -31,9 +31,11 @@ def schedule(k, frame):
     return release, close, base + (3 + k) * PERIOD
 
 
-def synthetic(currents, cint, ca, bus_error=None, window_term=True, frames=(1, 2), supply=5e-6):
-    """A table that a perfect column would give; bus_error adds volts to chosen reads' samples."""
+def synthetic(currents, cint, ca, bus_error=None, window_term=True, frames=(1, 2), supply=5e-6, frame_errors=None):
+    """A table that a perfect column would give; bus_error adds volts to chosen reads' samples,
+    and frame_errors, {frame: {read: volts}}, to chosen reads of one frame only."""
     bus_error = bus_error or {}
+    frame_errors = frame_errors or {}
     stop = (max(frames) + 1) * FRAME
     times = [i * STEP for i in range(int(round(stop / STEP)) + 1)]
     names = ["time", "clk", "bus", "vcol", "vrst", "vdd"]
@@ -49,7 +51,7 @@ def synthetic(currents, cint, ca, bus_error=None, window_term=True, frames=(1, 2
         row["i_vrst"] = sum(currents)
         for k in range(16):
             row[f"int{k}"], row[f"tx{k}"], row[f"rstb{k}"] = VRST, 0.0, 0.0
-            for release, close, opening in plan[k]:
+            for frame, (release, close, opening) in zip(frames, plan[k]):
                 reset_again = opening
                 if release - STEP <= t <= reset_again + STEP:
                     row[f"rstb{k}"] = ramp(t, release, reset_again, 0.0, VDD)
@@ -62,7 +64,7 @@ def synthetic(currents, cint, ca, bus_error=None, window_term=True, frames=(1, 2
                 if opening <= t < opening + PERIOD:
                     window = (opening - release) if window_term else (close - release)
                     ideal = VCOL + cint / ca * (VCOL - VRST) + currents[k] * window / ca
-                    row["bus"] = ideal + bus_error.get(k, 0.0)
+                    row["bus"] = ideal + bus_error.get(k, 0.0) + frame_errors.get(frame, {}).get(k, 0.0)
         rows.append(row)
     return {name: [row[name] for row in rows] for name in names}
 
@@ -211,3 +213,11 @@ def test_cli_fails_on_a_table_without_transfers(tmp_path):
     result = run_cli(str(tmp_path / "column.dat"), str(tmp_path / "currents.dat"))
     assert result.returncode != 0
     assert "TX5" in result.stderr
+
+
+def test_the_frame_before_the_last_reads_its_own_bus():
+    table = synthetic(SPREAD, 0.6e-12, 0.6e-12, frame_errors={1: {6: 0.004}})
+    assert column.read_error_pct(column.reads(table, 1)) == pytest.approx(0.4, abs=0.02)
+    assert column.read_error_pct(column.reads(table)) < 0.05
+    with pytest.raises(column.MeasureError, match="too few"):
+        column.reads(table, 2)

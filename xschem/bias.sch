@@ -119,7 +119,7 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l84 lab=VCL}
 C {lab_pin.sym} 2120 30 0 0 {name=l85 lab=VREF}
 C {lab_pin.sym} 2080 0 0 0 {name=l86 lab=VCL}
 C {lab_pin.sym} 2120 0 0 0 {name=l87 lab=VSS}
-T {replica of the pixel overflow devices, 100 nA with its source on VREF: an overflow device takes 1.5 uA with INT about 30 mV above DET} 2060 60 0 0 0.2 0.2 {}
+T {replica of the pixel overflow devices, 100 nA with its source on VREF; a pixel's device has 20 times its W/L} 2060 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 400 0 0 {name=Mccl L=6.5 W=6.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 370 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 2120 430 0 0 {name=l89 lab=VSS}

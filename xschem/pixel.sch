@@ -15,7 +15,7 @@ C {lab_pin.sym} -280 -30 0 0 {name=l80 lab=VDD}
 C {lab_pin.sym} -280 30 0 0 {name=l81 lab=INT}
 C {lab_pin.sym} -320 0 0 0 {name=l82 lab=VCL}
 C {lab_pin.sym} -280 0 0 0 {name=l83 lab=VSS}
-T {overflow from VDD into INT, takes over when INT nears DET, so the loop keeps DET. Against the W=0.5 L=20 replica at 100 nA it takes 1.5 uA about 30 mV above DET} -460 60 0 0 0.2 0.2 {}
+T {overflow from VDD into INT, 20 times the W/L of the W=0.5 L=20 replica at 100 nA that sets VCL: conducts little until INT nears DET, then keeps INT above DET} -460 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cint W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=INT}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=VSS}

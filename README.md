@@ -107,6 +107,7 @@ Targets outside CI, each with its results in doc/design_notes.rst or doc/datashe
 | `make column_crossing` | the whole column at ff, 1.62 V, 70 C |
 | `make mismatch` | the offset with a second draw of 30 samples, the efficiency spread at 100 nA |
 | `make recovery` | a pixel back at 200 nA after 1.5 uA, read in the two frames after |
+| `make powerup` | the column from a 1 us ramp of its supplies with no operating point, RST_N held 35 us, at ss_hot |
 | `make layout_png` | doc/quad_layout.png from the drawn quad |
 | `make flow` | the sequencer through the stock OpenROAD flow (also in CI, as the bench sequencer_flow) |
 | `make records` | model_match at every corner, then the model's transfer curve from 0 to 450 nA and a hundred frames with a mode change |
