@@ -3,6 +3,8 @@
 Every supply, reference and bias source ramps from 0 over 1 us with no operating point, RST_N
 is held low for HOLD after the ramp's end, and the run goes on for FRAMES frames after its
 release. measure/powerup.py writes the deck from benches/column.sp and prints the figures.
+The sequencer's outputs are the column deck's bridges, which hold their full levels from time 0,
+so the line drivers' inputs lead their supply through the 1 us ramp; CLK runs from time 0.
 
 HOLD is the datasheet's least hold of RST_N after power-up. A run with another hold, while
 designing: signoff sim signoff/column.toml column_powerup --at hold=20u (microseconds).

@@ -860,12 +860,17 @@ and the master's stack are starved. If RST_N is released sooner after a fast ram
 VALID marks read wrong.
 
 The hold comes from the column bench's deck started from a 1 us ramp of every supply, reference
-and bias with no operating point, at ss_hot, where PBQ comes down slowest of the four corners
-(``make powerup``: extracted quads, the other blocks from their schematics). PBQ comes within
-1 mV of its level 33.9 us after the ramp. With RST_N released 35.15 us after the ramp, VALID
-marks frames 2 and 3 after the release and not frame 1, and frames 1, 2 and 3 read within 0.20,
-0.24 and 0.22 mV of frame 4, read by read. The column bench itself starts from an operating point
-with every pixel in reset and measures the second frame.
+and bias with no operating point (``make powerup``: extracted quads, the other blocks from their
+schematics, the sequencer's outputs bridges at their full levels from time 0). It runs at ss_hot:
+the same deck held in reset to 48 us at the four corners while designing brought PBQ within
+2 mV of its level 28.2 to 31.5 us after the ramp, slowest at ss_hot, and within 1 mV after 30.9
+to 33.9 us, with ss_hot and ss_cold alike. At ss_hot PBQ comes within 1 mV 33.9 us after the
+ramp. With RST_N released 35.15 us after the ramp, VALID marks frames 2 and 3 after the release
+and not frame 1, and frames 1, 2 and 3 read within 0.20, 0.24 and 0.22 mV of frame 4, read by
+read. Released 0.35 us after the ramp (``signoff sim signoff/column.toml column_powerup --corner
+ss_hot --at hold=0.25u``), frames 2 and 3 are marked too and read up to 816 and 1030 mV away
+from frame 4. The column bench itself starts from an operating point with every pixel in reset
+and measures the second frame.
 
 Column waveforms
 ----------------
